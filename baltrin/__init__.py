@@ -1,0 +1,1 @@
+"""Baltrin LNA: measurements, trim procedure and model"""

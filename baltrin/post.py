@@ -1,0 +1,112 @@
+"""Figures from the data that a bench deck wrote"""
+
+import os
+import sys
+
+import numpy as np
+
+from baltrin import measure
+
+BAND = (3.1e9, 4.8e9)
+STABILITY_SPAN = (0.1e9, 20e9)
+
+# wanted and interferer tones of the function bench
+WANTED_HZ, WANTED_DBM = 4.0e9, -50.0
+INTERFERER_HZ, INTERFERER_DBM = 5.5e9, -30.0
+FUNCTION_WINDOW = (10e-9, 30e-9)
+
+# two tones of the iip3 bench, 100 MHz apart around 4 GHz
+IIP3_LOW_HZ, IIP3_HIGH_HZ, IIP3_TONE_DBM = 3.95e9, 4.05e9, -40.0
+IIP3_WINDOW = (10e-9, 30e-9)
+
+# enable edge and tone of the wakeup bench
+WAKEUP_EDGE = 5e-9
+WAKEUP_HZ = 4.0e9
+
+# kick of the kick bench
+KICK_TIME = 10e-9
+
+
+def data(name):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return measure.read_columns(os.path.join(folder, name))
+
+
+def sparam():
+    columns = data("sparam.txt")
+    frequency = measure.column(columns, "frequency")
+    yield "s21_min_db", measure.band_extreme_db(frequency, measure.column(columns, "S_2_1"), *BAND, "min")
+    yield "s11_max_db", measure.band_extreme_db(frequency, measure.column(columns, "S_1_1"), *BAND, "max")
+
+
+def noise():
+    columns = data("noise.txt")
+    yield "nf_max_db", measure.noise_figure_db(measure.column(columns, "frequency"),
+                                               measure.column(columns, "inoise_spectrum"), *BAND)
+
+
+def stability():
+    worst = np.inf
+    for code in range(8):
+        columns = data(f"stability_c{code}.txt")
+        parameters = [measure.column(columns, name) for name in ("S_1_1", "S_1_2", "S_2_1", "S_2_2")]
+        k = measure.k_min(measure.column(columns, "frequency"), *parameters, *STABILITY_SPAN)
+        yield f"k_min_c{code}", k
+        worst = min(worst, k)
+    yield "k_min", worst
+
+
+def wakeup():
+    worst = 0.0
+    for case in ("switched", "on"):
+        columns = data(f"wakeup_{case}.txt")
+        time_ns = 1e9 * measure.wakeup_time(measure.column(columns, "time"), measure.column(columns, "v(out)"),
+                                            WAKEUP_HZ, WAKEUP_EDGE)
+        yield f"wakeup_{case}_ns", time_ns
+        worst = max(worst, time_ns)
+    yield "wakeup_ns", worst
+
+
+def kick():
+    worst = -np.inf
+    for code in (0, 7):
+        columns = data(f"kick_c{code}.txt")
+        residual = measure.kick_residual(measure.column(columns, "time"), measure.column(columns, "v(out)"),
+                                         KICK_TIME)
+        yield f"residual_c{code}_db", residual
+        worst = max(worst, residual)
+    yield "residual_db", worst
+
+
+def function():
+    columns = data("function.txt")
+    yield "si_improvement_db", measure.si_improvement_db(
+        measure.column(columns, "time"), measure.column(columns, "v(out)"),
+        WANTED_HZ, INTERFERER_HZ, WANTED_DBM, INTERFERER_DBM, *FUNCTION_WINDOW)
+
+
+def iip3():
+    columns = data("iip3.txt")
+    yield "iip3_dbm", measure.iip3_dbm(measure.column(columns, "time"), measure.column(columns, "v(out)"),
+                                       IIP3_LOW_HZ, IIP3_HIGH_HZ, IIP3_TONE_DBM, *IIP3_WINDOW)
+
+
+BENCHES = {"sparam": sparam, "noise": noise, "stability": stability, "wakeup": wakeup,
+           "kick": kick, "function": function, "iip3": iip3}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m baltrin.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        for name, value in BENCHES[arguments[0]]():
+            print(f"{name} = {value:.6g}")
+    except measure.MeasurementError as error:
+        print(f"{arguments[0]}: measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

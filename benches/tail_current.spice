@@ -1,0 +1,26 @@
+* Tail current of the gm cell
+
+* Decks name the LNA instance Xlna (an lna_enabled) and its supply node sup.
+* A constant-gm loop sets gm, not current, so the tail's design value differs by corner. The values at code 0 come from the notch block bench, and the tail follows the code as (16 + code)/16.
+.control
+op
+let tail_ua = @n.xlna.xbench.xdut.xnotch.xmf.nsg13_lv_nmos[ids]*1e6
+echo "tail_ua = $&tail_ua"
+
+* design value at this corner and code
+* Comparisons are written gt and lt, since > redirects output in a .control line.
+let supply = v(sup)
+let tail_code = 4*(v(xlna.t2drive) gt supply/2) + 2*(v(xlna.t1drive) gt supply/2) + (v(xlna.t0drive) gt supply/2)
+let hot = ($temp gt 50)
+let cold = ($temp lt 0)
+let low = (supply lt 1.1)
+let high = (supply gt 1.3)
+let typical = (1 - low)*(1 - high)*(1 - hot)*(1 - cold)
+let tail_design = typical*84.7 + low*cold*49.6 + low*hot*76.6 + high*cold*91.5 + high*hot*128.9
+if tail_design > 0
+  let tail_ratio = tail_ua/(tail_design*(16 + tail_code)/16)
+  echo "tail_ratio = $&tail_ratio"
+else
+  echo "tail: no design value at $temp C"
+end
+.endc

@@ -1,0 +1,319 @@
+"""Known answers for the measurements"""
+
+import numpy as np
+import pytest
+
+from baltrin import measure
+from baltrin.measure import MeasurementError
+
+
+# data files
+
+def test_read_columns_pairs_complex_vectors(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" frequency S_2_1 S_2_1 level\n 1e9 0.5 -0.5 3\n 2e9 1 0 4\n")
+    columns = measure.read_columns(path)
+    assert columns["S_2_1"][0] == pytest.approx(0.5 - 0.5j)
+    assert columns["level"][1] == 4
+
+
+@pytest.mark.parametrize("text", ["", " time v(out)\n", " time v(out)\n 1 abc\n", " time v(out)\n 1 2 3\n",
+                                  " time v(out)\n 1 nan\n"])
+def test_read_columns_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "data.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        measure.read_columns(path)
+
+
+def test_read_columns_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.read_columns(tmp_path / "absent.txt")
+
+
+def test_missing_vector_fails():
+    with pytest.raises(MeasurementError):
+        measure.column({"time": np.zeros(3)}, "v(out)")
+
+
+# trim procedure
+
+@pytest.mark.parametrize("best", [2, 6])
+def test_trim_code_keeps_the_lowest_level(best):
+    levels = np.linspace(1.0, 2.0, 8)
+    levels[best] = 0.5
+    levels[7 - best] = 0.6
+    assert measure.trim_code(levels) == best
+
+
+@pytest.mark.parametrize("levels", [np.ones(7), [1, 1, 1, np.nan, 1, 1, 1, 1], [1, 1, 1, 0, 1, 1, 1, 1]])
+def test_trim_code_refuses_bad_levels(levels):
+    with pytest.raises(MeasurementError):
+        measure.trim_code(levels)
+
+
+# notch
+
+def notch_sweeps(centre=5.5e9, depth_db=24.0, peak=2.0, notch_start=4.8e9, notch_stop=6.5e9):
+    band_frequency = np.linspace(3.1e9, 4.8e9, 69)
+    band = peak * np.exp(-((band_frequency - 4.0e9) / 1.5e9) ** 2)
+    notch_frequency = np.linspace(notch_start, notch_stop, 171)
+    floor = peak * 10 ** (-depth_db / 20)
+    # a notch shape whose edges stay below the in-band peak but above it at the window's own top
+    detune = (notch_frequency - centre) / (0.02 * centre)
+    notch = floor * np.sqrt(1 + detune ** 2)
+    return band_frequency, band, notch_frequency, np.minimum(notch, 0.9 * peak)
+
+
+def test_notch_known_centre_and_depth():
+    centre, depth = measure.notch(*notch_sweeps())
+    assert centre == pytest.approx(5.5e9, abs=3e6)
+    assert depth == pytest.approx(24.0, abs=0.05)
+
+
+def test_notch_depth_uses_the_in_band_peak_not_the_window():
+    band_frequency, band, notch_frequency, notch = notch_sweeps()
+    centre, depth = measure.notch(band_frequency, band, notch_frequency, notch)
+    window_peak_depth = 20 * np.log10(notch.max() / notch.min())
+    assert abs(depth - window_peak_depth) > 0.5
+    assert depth == pytest.approx(24.0, abs=0.05)
+
+
+def test_notch_either_sweep_order():
+    band_frequency, band, notch_frequency, notch = notch_sweeps(centre=5.37e9, depth_db=21.0)
+    forward = measure.notch(band_frequency, band, notch_frequency, notch)
+    backward = measure.notch(band_frequency[::-1], band[::-1], notch_frequency[::-1], notch[::-1])
+    assert forward == pytest.approx(backward)
+    assert forward[0] == pytest.approx(5.37e9, abs=3e6)
+    assert forward[1] == pytest.approx(21.0, abs=0.05)
+
+
+def test_notch_on_the_end_of_the_sweep_fails():
+    with pytest.raises(MeasurementError):
+        measure.notch(*notch_sweeps(centre=5.2e9, notch_start=5.3e9, notch_stop=5.7e9))
+
+
+def test_notch_refuses_mismatched_sweeps():
+    band_frequency, band, notch_frequency, notch = notch_sweeps()
+    with pytest.raises(MeasurementError):
+        measure.notch(band_frequency, band[:-1], notch_frequency, notch)
+
+
+# band extremes
+
+@pytest.mark.parametrize("position", [0, -1])
+def test_band_minimum_and_maximum_at_either_end(position):
+    frequency = np.linspace(3.0e9, 5.0e9, 41)
+    inside = (frequency >= 3.1e9) & (frequency <= 4.8e9)
+    response = np.full(frequency.size, 4.0)
+    index = np.nonzero(inside)[0][position]
+    response[index] = 2.0
+    response[np.nonzero(inside)[0][-1 - position]] = 8.0
+    assert measure.band_extreme_db(frequency, response, 3.1e9, 4.8e9, "min") == pytest.approx(20 * np.log10(2))
+    assert measure.band_extreme_db(frequency, response, 3.1e9, 4.8e9, "max") == pytest.approx(20 * np.log10(8))
+
+
+def test_band_extreme_needs_the_whole_band():
+    frequency = np.linspace(3.2e9, 4.8e9, 20)
+    with pytest.raises(MeasurementError):
+        measure.band_extreme_db(frequency, np.ones(20), 3.1e9, 4.8e9, "min")
+
+
+# noise figure
+
+def test_noise_figure_of_a_noiseless_twoport_is_zero():
+    frequency = np.linspace(3.1e9, 4.8e9, 5)
+    assert measure.noise_figure_db(frequency, np.zeros(5), 3.1e9, 4.8e9) == pytest.approx(0.0)
+
+
+def test_noise_figure_of_equal_added_noise_is_3db():
+    frequency = np.linspace(3.1e9, 4.8e9, 5)
+    source = np.sqrt(4 * measure.BOLTZMANN * 290 * 50)
+    assert measure.noise_figure_db(frequency, np.full(5, source), 3.1e9, 4.8e9) == pytest.approx(3.0103, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_figure_takes_the_highest(order):
+    frequency = np.linspace(3.1e9, 4.8e9, 5)[::order]
+    source = np.sqrt(4 * measure.BOLTZMANN * 290 * 50)
+    noise = np.array([0.5, 0.2, 0.1, 0.3, 1.0])[::order] * source
+    assert measure.noise_figure_db(frequency, noise, 3.1e9, 4.8e9) == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_noise_figure_needs_the_whole_band():
+    with pytest.raises(MeasurementError):
+        measure.noise_figure_db(np.linspace(3.5e9, 4.8e9, 5), np.zeros(5), 3.1e9, 4.8e9)
+
+
+# Rollett K
+
+def test_k_of_a_matched_6db_pad():
+    assert measure.rollett_k(0, 0.5, 0.5, 0) == pytest.approx(2.125)
+
+
+def test_k_of_a_potentially_unstable_twoport():
+    assert measure.rollett_k(0.9, 0.1, 5.0, 0.9) == pytest.approx(-0.5239, abs=1e-4)
+
+
+@pytest.mark.parametrize("position", [0, -1])
+def test_k_min_at_either_end(position):
+    frequency = np.linspace(0.1e9, 20e9, 11)
+    s11 = np.zeros(11, complex)
+    s11[position] = 0.9
+    s22 = s11.copy()
+    s21 = np.full(11, 5.0 + 0j)
+    s12 = np.full(11, 0.1 + 0j)
+    expected = measure.rollett_k(0.9, 0.1, 5.0, 0.9)
+    assert measure.k_min(frequency, s11, s12, s21, s22, 0.1e9, 20e9) == pytest.approx(expected)
+
+
+def test_k_min_needs_the_whole_span():
+    frequency = np.linspace(1e9, 20e9, 11)
+    ones = np.ones(11, complex)
+    with pytest.raises(MeasurementError):
+        measure.k_min(frequency, ones * 0, ones * 0.1, ones, ones * 0, 0.1e9, 20e9)
+
+
+# tones
+
+def uniform(stop, step=2e-12):
+    return np.arange(0, stop + step / 2, step)
+
+
+def test_tone_amplitude_known_answer():
+    time = uniform(20e-9)
+    signal = 0.3 * np.sin(2 * np.pi * 4e9 * time) + 0.05 * np.sin(2 * np.pi * 5.5e9 * time + 1)
+    assert measure.tone_amplitude(time, signal, 4e9, 10e-9, 20e-9) == pytest.approx(0.3, rel=1e-3)
+    assert measure.tone_amplitude(time, signal, 5.5e9, 10e-9, 20e-9) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_tone_window_outside_the_run_fails():
+    time = uniform(5e-9)
+    with pytest.raises(MeasurementError):
+        measure.tone_amplitude(time, np.zeros(time.size), 4e9, 2e-9, 8e-9)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_si_improvement_known_answer_and_sign(swap):
+    time = uniform(30e-9)
+    wanted, interferer = (0.1, 0.001) if not swap else (0.001, 0.1)
+    signal = wanted * np.sin(2 * np.pi * 4e9 * time) + interferer * np.sin(2 * np.pi * 5.5e9 * time)
+    value = measure.si_improvement_db(time, signal, 4e9, 5.5e9, -50, -30, 10e-9, 30e-9)
+    assert value == pytest.approx(60.0 if not swap else -20.0, abs=0.01)
+
+
+def two_tone(time, amplitude, cubic, extra=0.0, extra_hz=4.15e9):
+    tones = amplitude * (np.sin(2 * np.pi * 3.95e9 * time) + np.sin(2 * np.pi * 4.05e9 * time))
+    return tones + cubic * tones ** 3 + extra * np.sin(2 * np.pi * extra_hz * time)
+
+
+def test_iip3_of_a_cubic_known_answer():
+    time = uniform(30e-9, 1e-12)
+    amplitude = measure.dbm_to_amplitude(-30)
+    signal = two_tone(time, amplitude, -0.1)
+    expected = 10 * np.log10((4 / 3 / 0.1) / (2 * 50) / 1e-3)
+    assert measure.iip3_dbm(time, signal, 3.95e9, 4.05e9, -30, 10e-9, 30e-9) == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("extra_hz", [3.85e9, 4.15e9])
+def test_iip3_takes_the_worse_product_on_either_side(extra_hz):
+    time = uniform(30e-9, 1e-12)
+    amplitude = measure.dbm_to_amplitude(-30)
+    clean = measure.iip3_dbm(time, two_tone(time, amplitude, -0.1), 3.95e9, 4.05e9, -30, 10e-9, 30e-9)
+    worse = measure.iip3_dbm(time, two_tone(time, amplitude, -0.1, extra=1e-6, extra_hz=extra_hz),
+                             3.95e9, 4.05e9, -30, 10e-9, 30e-9)
+    assert worse < clean - 1.0
+
+
+# wake-up
+
+def burst(envelope_of, stop=300e-9, edge=5e-9):
+    time = uniform(stop, 5e-12)
+    after = np.clip(time - edge, 0, None)
+    amplitude = np.where(time >= edge, envelope_of(after), 0.0)
+    return time, amplitude * np.sin(2 * np.pi * 4e9 * time)
+
+
+def test_wakeup_of_a_slow_settling_envelope():
+    time, signal = burst(lambda t: 1 - np.exp(-t / 20e-9))
+    expected = 20e-9 * np.log(1 / (1 - 10 ** (-1 / 20)))
+    assert measure.wakeup_time(time, signal, 4e9, 5e-9) == pytest.approx(expected, abs=1.5e-9)
+
+
+def test_wakeup_of_an_overshooting_envelope():
+    time, signal = burst(lambda t: 1 + 0.5 * np.exp(-t / 20e-9))
+    expected = 20e-9 * np.log(0.5 / (10 ** (1 / 20) - 1))
+    assert measure.wakeup_time(time, signal, 4e9, 5e-9) == pytest.approx(expected, abs=1.5e-9)
+
+
+def test_wakeup_still_moving_at_the_end_fails():
+    time, signal = burst(lambda t: 0.2 + t / 300e-9)
+    with pytest.raises(MeasurementError):
+        measure.wakeup_time(time, signal, 4e9, 5e-9)
+
+
+def test_wakeup_with_no_tone_fails():
+    time, signal = burst(lambda t: 0 * t)
+    with pytest.raises(MeasurementError):
+        measure.wakeup_time(time, signal, 4e9, 5e-9)
+
+
+# kick
+
+def ringing(quality, kick=10e-9, stop=55e-9, frequency=5.5e9):
+    time = uniform(stop, 1e-12)
+    after = np.clip(time - kick, 0, None)
+    decay = np.exp(-np.pi * frequency * after / quality)
+    return time, np.where(time >= kick, decay * np.sin(2 * np.pi * frequency * after), 0.0)
+
+
+def test_kick_residual_of_a_q50_ring():
+    time, signal = ringing(50)
+    expected = -20 * np.log10(np.e) * np.pi * 5.5e9 * 30e-9 / 50
+    assert measure.kick_residual(time, signal, 10e-9) == pytest.approx(expected, abs=0.5)
+
+
+def test_kick_of_a_growing_ring_fails():
+    time, signal = ringing(-200)
+    with pytest.raises(MeasurementError):
+        measure.kick_residual(time, signal, 10e-9)
+
+
+def test_kick_run_too_short_fails():
+    time, signal = ringing(50, stop=40e-9)
+    with pytest.raises(MeasurementError):
+        measure.kick_residual(time, signal, 10e-9)
+
+
+def test_k_min_ignores_points_outside_the_span():
+    frequency = np.array([0.05e9, 0.1e9, 10e9, 20e9, 21e9])
+    s11 = np.array([0.9, 0, 0, 0, 0.9], complex)
+    ones = np.ones(5, complex)
+    assert measure.k_min(frequency, s11, ones * 0.5, ones * 0.5, s11, 0.1e9, 20e9) == pytest.approx(2.125)
+
+
+# loop ripple
+
+def stepped(time_constant, step=10e-9, stop=215e-9):
+    time = uniform(stop, 20e-12)
+    after = np.clip(time - step, 0, None)
+    ripple = np.exp(-after / time_constant) * np.sin(2 * np.pi * 500e6 * after)
+    return time, 1e-4 + np.where(time >= step, 1e-6 * ripple, 0.0)
+
+
+def test_ripple_decay_known_answer():
+    time, signal = stepped(20e-9)
+    early = np.ptp(signal[(time >= 10e-9) & (time <= 30e-9)])
+    expected = 20 * np.log10(2e-6 * np.exp(-100e-9 / 20e-9) / early)
+    assert measure.ripple_decay_db(time, signal, 10e-9) == pytest.approx(expected, abs=0.3)
+
+
+def test_ripple_that_grows_reads_above_zero():
+    time, signal = stepped(-200e-9)
+    assert measure.ripple_decay_db(time, signal, 10e-9) > 0
+
+
+def test_ripple_run_too_short_fails():
+    time, signal = stepped(20e-9, stop=150e-9)
+    with pytest.raises(MeasurementError):
+        measure.ripple_decay_db(time, signal, 10e-9)
