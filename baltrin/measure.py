@@ -302,3 +302,24 @@ def ripple_decay_db(time, signal, step, early=(0.0, 20e-9), late=(100e-9, 200e-9
     if first <= 0:
         raise MeasurementError("the step moves nothing")
     return float(20 * np.log10(max(swing(*late), 1e-300) / first))
+
+
+def window_average(time, signal, start, stop):
+    """Time average of a waveform from start to stop, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 2 or time.shape != signal.shape or not np.all(np.isfinite(signal)):
+        raise MeasurementError("an average needs matching, finite time and value arrays")
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasurementError(f"the run does not cover {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    values = np.interp(grid, time, signal)
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+def farthest_from_one(ratios):
+    """The ratio that lies farthest from 1, judged on a log scale."""
+    ratios = [float(ratio) for ratio in ratios]
+    if not ratios or any(not np.isfinite(ratio) or ratio <= 0 for ratio in ratios):
+        raise MeasurementError(f"ratios must be positive and finite: {ratios}")
+    return max(ratios, key=lambda ratio: abs(np.log(ratio)))

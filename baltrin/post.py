@@ -26,6 +26,13 @@ WAKEUP_HZ = 4.0e9
 # kick of the kick bench
 KICK_TIME = 10e-9
 
+# start-up windows, 180 to 200 ns after the enable edge and after the end of the supply ramp
+STARTUP_EDGE_WINDOW = (185e-9, 205e-9)
+STARTUP_RAMP_WINDOW = (10.18e-6, 10.2e-6)
+
+# step into the loop's gate line of the loop bench
+LOOP_STEP = 10e-9
+
 
 def data(name):
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -91,8 +98,33 @@ def iip3():
                                        IIP3_LOW_HZ, IIP3_HIGH_HZ, IIP3_TONE_DBM, *IIP3_WINDOW)
 
 
+def startup():
+    columns = data("startup.txt")
+    time = measure.column(columns, "time")
+    held, edge, ramp = (measure.column(columns, name) for name in ("tail_held", "tail_edge", "tail_ramp"))
+    ratios = []
+    for case, tail, window in (("edge", edge, STARTUP_EDGE_WINDOW), ("ramp", ramp, STARTUP_RAMP_WINDOW)):
+        reference = measure.window_average(time, held, *window)
+        if reference <= 0:
+            raise measure.MeasurementError("the held loop carries no tail current")
+        ratio = measure.window_average(time, tail, *window) / reference
+        yield f"loop_ratio_{case}", ratio
+        ratios.append(ratio)
+    yield "loop_ratio", measure.farthest_from_one(ratios)
+
+
+def loop():
+    worst = -np.inf
+    for code in (0, 7):
+        columns = data(f"loop_c{code}.txt")
+        ripple = measure.ripple_decay_db(measure.column(columns, "time"), measure.column(columns, "tail"), LOOP_STEP)
+        yield f"ripple_c{code}_db", ripple
+        worst = max(worst, ripple)
+    yield "ripple_db", worst
+
+
 BENCHES = {"sparam": sparam, "noise": noise, "stability": stability, "wakeup": wakeup,
-           "kick": kick, "function": function, "iip3": iip3}
+           "kick": kick, "function": function, "iip3": iip3, "startup": startup, "loop": loop}
 
 
 def main(arguments):

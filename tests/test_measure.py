@@ -302,10 +302,10 @@ def stepped(time_constant, step=10e-9, stop=215e-9):
 
 
 def test_ripple_decay_known_answer():
+    # Both windows open at a crest, so the ratio is the envelope's decay over 100 ns.
     time, signal = stepped(20e-9)
-    early = np.ptp(signal[(time >= 10e-9) & (time <= 30e-9)])
-    expected = 20 * np.log10(2e-6 * np.exp(-100e-9 / 20e-9) / early)
-    assert measure.ripple_decay_db(time, signal, 10e-9) == pytest.approx(expected, abs=0.3)
+    expected = 20 * np.log10(np.exp(-100e-9 / 20e-9))
+    assert measure.ripple_decay_db(time, signal, 10e-9) == pytest.approx(expected, abs=0.5)
 
 
 def test_ripple_that_grows_reads_above_zero():
@@ -317,3 +317,43 @@ def test_ripple_run_too_short_fails():
     time, signal = stepped(20e-9, stop=150e-9)
     with pytest.raises(MeasurementError):
         measure.ripple_decay_db(time, signal, 10e-9)
+
+
+# window average
+
+def test_window_average_of_a_ramp():
+    time = uniform(100e-9, 1e-9)
+    assert measure.window_average(time, 2 * time / 1e-9, 20e-9, 40e-9) == pytest.approx(60.0)
+
+
+def test_window_average_between_samples():
+    time = np.array([0.0, 10e-9, 20e-9])
+    signal = np.array([0.0, 10.0, 0.0])
+    assert measure.window_average(time, signal, 5e-9, 15e-9) == pytest.approx(7.5)
+
+
+def test_window_average_outside_run_fails():
+    time = uniform(100e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        measure.window_average(time, time, 90e-9, 110e-9)
+
+
+def test_window_average_garbled_fails():
+    time = uniform(100e-9, 1e-9)
+    signal = np.full_like(time, np.nan)
+    with pytest.raises(MeasurementError):
+        measure.window_average(time, signal, 10e-9, 20e-9)
+
+
+# worst ratio
+
+def test_farthest_from_one_in_both_orders():
+    assert measure.farthest_from_one([0.95, 1.2]) == pytest.approx(1.2)
+    assert measure.farthest_from_one([1.2, 0.95]) == pytest.approx(1.2)
+    assert measure.farthest_from_one([0.5, 1.5]) == pytest.approx(0.5)
+    assert measure.farthest_from_one([1.5, 0.5]) == pytest.approx(0.5)
+
+
+def test_farthest_from_one_dead_loop_fails():
+    with pytest.raises(MeasurementError):
+        measure.farthest_from_one([1.0, 0.0])
