@@ -1,0 +1,96 @@
+Design review
+=============
+
+Each finding below came from reading the plan before any circuit existed. The fix column says what the circuit does now, and the last column names the bench or test that covers the case. A case whose covering part is not built yet is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At ss_hot the trap looks like a capacitance of 150 to 450 fF across the band, and with loaded nodes A and B the band-edge S21 falls to 8 or 9 dB.
+     - blocks s21
+     - Lf is 14 nH, node A carries no resistor, node B is about 500 ohm, and the bank centres Cf near 60 fF.
+     - sparam at every corner. The neighbour-code sweep outside CI has not been run.
+   * - R2
+     - The noise budget left out node A's load noise and the trap's coil and pair noise, which reach node A amplified at 4.8 GHz, so NF reaches 6 to 7.7 dB.
+     - blocks noise_figure
+     - Node A is unloaded and M1 is wide enough for gm1 Rs near 1.8. The term-by-term budget belongs to the model, which is not built.
+     - noise at every corner. The miss at ff_hot is pending.
+   * - R3
+     - ngspice holds the source resistor at the circuit temperature, so NF against 290 K reads up to 0.7 dB wrong away from 27 C.
+     - can hide a miss
+     - The source resistor is noiseless and the measurement adds 4kT0Rs. A resistor's temp instance parameter is an offset in ngspice, not a temperature, so it cannot be used to hold 290 K.
+     - Known-answer test of a matched pad at -40, 27 and 85 C.
+   * - R4
+     - The passive trap gives about 17 dB, and at ss_hot the enhancement ratio k falls to 0.49, so the function row reads 19 dB.
+     - blocks function, notch_depth
+     - k is raised with a code-following tail mirror. The replica switch in series with R_q was dropped, see S1.
+     - function and trim at every corner, notch_depth_mismatch at ss_hot.
+   * - R5
+     - At ff_cold and code 0 the rppd corner, its temperature coefficient and the coil loss near 6.3 GHz give k of 0.84 to 1.03.
+     - can reach oscillation
+     - The tail mirror follows the code, so the enhancement tracks the bank's switch loss.
+     - stability at every code and corner, stability_mismatch at ff_cold, kick at codes 0 and 7.
+   * - R6
+     - Long channels leak more in this kit, so the follower sink alone leaks 3 to 10 uA at ff_hot with EN low.
+     - blocks powerdown_current
+     - Minimum-length footers that EN turns off sit under the follower sink, the pair tail and every long mirror.
+     - powerdown at ff_hot.
+   * - R7
+     - Each bank pull-up to VDD draws current through its on switch in power-down.
+     - blocks powerdown_current
+     - Each pull-up returns to the inverse of its own bit's drive.
+     - powerdown at codes 0 and 7.
+   * - R8
+     - IREF alone charges the master line after EN rises, so wake-up reaches 200 to 300 ns at ss_cold.
+     - blocks wakeup
+     - The master line is small, copies hang on a buffered line, and bypass nodes are precharged through switches clamped by replica diodes.
+     - wakeup at every corner, with IREF switched and with IREF on, and known-answer tests of the envelope measurement.
+   * - R9
+     - The self-biased loop can rest at zero current, and a failed operating point becomes a transient, so every bench could pass on the passive trap.
+     - blocks start-up proof
+     - A start-up injects current until the loop conducts. Every bench prints tail_ua, held to 0.8 to 1.25 of design by a row of the project's own. The optran fallback is off.
+     - startup at every corner, the no-operating-point test deck. The planted faults are not built yet.
+   * - R10
+     - Gear integration damps a 10 GHz mode like a Q of 80, so a slowly growing mode passes the kick bench.
+     - can hide an oscillation
+     - The kick bench uses the trapezoidal method at 1 ps.
+     - Known-answer RLC decks of Q +50 and Q -200 under the kick bench's options.
+   * - R11
+     - A depth against a peak inside the notch window, or a minimum on the end of the sweep, misreads the notch.
+     - false pass or fail
+     - The peak comes from a 3.1 to 4.8 GHz sweep at the same code, and a minimum on either end of the 4.8 to 6.5 GHz sweep fails.
+     - Known-answer tests of the notch measurement.
+   * - R12
+     - A large interferer compresses the pair, and no row fixed its level.
+     - costs margin
+     - The function bench uses -50 dBm wanted and -30 dBm interferer.
+     - function at every corner.
+   * - R13
+     - The CI estimate left out transient timesteps and fault reruns.
+     - costs CI time
+     - Transients save only the nodes they measure.
+     - The whole CI run's time in the README.
+   * - R14
+     - At ss_cold V_GS is 0.65 to 0.7 V and the follower has body effect, leaving about 0.3 V for sink and tail with their footers.
+     - costs margin
+     - Footers are minimum length and wide.
+     - Every row at ss_cold.
+   * - S1
+     - A switch replica in series with R_q adds loss the wrong way, because switch resistance raises the trap's loss but lowers the loop's gm. At code 0 the replica would be off and the loop dead.
+     - blocks notch_depth
+     - R_q is plain rppd with no switch, so its path never opens, and the tail mirror's code ratio covers the nominal switch loss.
+     - tail rows of kick and stability, which run code 0.
+   * - S2
+     - No bench could see the constant-gm loop oscillate, since K sees only the RF ports and the start-up average spans whole periods.
+     - can hide an oscillation
+     - The loop bench steps the loop's gate line through 10 fF at codes 0 and 7 and holds the tail ripple 100 to 200 ns later at least 40 dB under its first 20 ns.
+     - loop at every corner.
+
+Moving the trap to node B would ease noise, but the specification places it at the inter-stage node, so the noise is met there instead.
