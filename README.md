@@ -1,0 +1,81 @@
+# Baltrin
+
+Baltrin is a 3.1 to 4.8 GHz low-noise amplifier for the receiver of a duty-cycled DS-UWB transceiver, in IHP SG13G2 with sg13_lv MOS, on 1.08 to 1.32 V from -40 to 85 C. A series Lf-Cf trap at the inter-stage node, Q-enhanced by a cross-coupled pair, puts 802.11a interference near 5.5 GHz below the band. A 3-bit cap_cmim bank trims the notch, and the pair's tail comes from a constant-gm loop referenced to the trap's loss, with a tail mirror that follows the trim code. The LNA powers down between bursts and wakes within tens of nanoseconds.
+
+## Design
+
+```
+            VDD                  VDD                    VDD
+             |                    |                      |
+            Ld1                  Ld2                     |
+             |        node A      |        node B        |
+ RFIN --+-- M1 (CG) ----+----Cc--M2/M3 (cascode CS)--+--Cgo--M4 follower -- RFOUT
+        |               |                                     |
+       Ls               Lf                                   M5 sink
+        |               |  node T
+       VSS          Cf bank (TRIM2..0) ----- M5/M6 pair, tail from the constant-gm loop
+
+ IREF, EN --> bias: mirrors, power-down switches, precharged bypass nodes
+```
+
+| Block | Source | Contents |
+|---|---|---|
+| input_stage | design/input_stage.sch | common-gate M1, matched by Ls |
+| gain_stage | design/gain_stage.sch | cascode M2 and M3, loaded by Ld2 |
+| notch | design/notch.sch | Cf bank and switches, cross-coupled pair, constant-gm loop, start-up, code-following tail |
+| bias | design/bias.sch | reference mirrors, power-down switches, one-shot precharge of the bypass nodes |
+| buffer | design/buffer.sch | source follower M4 with its sink and footer |
+| top level | design/baltrin.spice | leaves, coils, coupling and decoupling capacitors, bias resistors |
+| coil model | design/coil.spice | L with a series and a parallel resistor, Q of 10 at its design frequency |
+| wire loads | design/wire_loads.spice | estimated wire capacitance of each leaf |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| RFIN | in | 50 ohm RF input, behind the 100 fF pad |
+| RFOUT | out | output to the mixer input (2 kohm with 200 fF) |
+| IREF | in | 20 uA reference current, switched off in power-down |
+| EN | in | enable, high is on |
+| TRIM2, TRIM1, TRIM0 | in | notch trim code, TRIM2 the most significant bit |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Trim procedure
+
+Step the code from 0 to 7 with a 5.5 GHz tone at RFIN and keep the code with the lowest output. The trim bench runs exactly this procedure before it measures the notch.
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads, from `signoff sim signoff/baltrin.toml BENCH --corner CORNER` runs of the named bench. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot. Mismatch figures are the worst of 10 fixed-seed samples.
+
+| Row | Limit | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| S21, lowest in band | at least 10 dB | 18.7 dB | 16.4 dB (ss_hot) | sparam |
+| S11, highest in band | at most -7 dB | -11.0 dB | -9.8 dB (ff_cold) | sparam |
+| Noise figure, highest in band | at most 5.5 dB | 5.06 dB | 5.83 dB (ff_hot), unmet | noise |
+| Notch centre after trim | 5.3 to 5.7 GHz | 5.461 GHz | 5.453 to 5.535 GHz | trim |
+| Notch depth after trim | at least 20 dB | 23.3 dB | 21.1 dB (ss_hot), 20.7 dB with mismatch | trim |
+| Signal-to-interferer improvement | at least 20 dB | 22.4 dB | 20.8 dB (ss_hot) | function |
+| Wake-up | at most 200 ns | 22 ns | 29 ns (ff_hot) | wakeup |
+| Active power | at most 14 mW | 11.4 mW | | power |
+| Power-down current at ff_hot | at most 5 uA | | 0.88 uA | powerdown |
+| Rollett K, lowest over codes | above 1 | 6.0 | 4.7 (ff_cold), 3.1 with mismatch | stability |
+| Kick residual | at most -40 dB | -141.6 dB | -136.5 dB (ss_cold) | kick |
+| Start-up tail ratio | 0.9 to 1.1 | 1.00 | 1.00 | startup |
+| Loop step ripple | at most -40 dB | -72.4 dB | -63.4 dB (ss_hot) | loop |
+| IIP3 at 4 GHz, stretch | at least -12 dBm | -23.7 dBm, unmet | | iip3 |
+
+The kick and loop figures at ff_hot, and the loop figure at ss_cold and ff_hot, were not run outside CI. The noise figure at ff_hot misses the specification and stands on the pending list, as do the model rows, the drawn core and the planted faults. Everything still open is in signoff/pending, which CI prints.
+
+## Set-up
+
+You need the IHP SG13G2 kit under PDK_ROOT, xschem, ngspice with OSDI support, and `signoff`, the project's sign-off tool. Python packages are in requirements.txt.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the leaves with xschem and runs every bench at the typical corner, printing the results table |
+| `make test` | runs the Python tests, then `signoff run signoff/baltrin.toml`, and prints signoff/pending |
+
+The last line of `signoff run` decides. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
+
+CI runs `.ci/run`, which installs the Python packages and runs `make test`.
