@@ -79,3 +79,5 @@ You need the IHP SG13G2 kit under PDK_ROOT, xschem, ngspice with OSDI support, a
 The last line of `signoff run` decides. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
 CI runs `.ci/run`, which installs the Python packages and runs `make test`.
+
+The whole CI run on a fresh clone with an empty HOME took 6 min 38 s on 8 cores (50 CPU minutes) and ended SIGNOFF OPEN, with the noise figure at ff_hot and the model row open.
