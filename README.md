@@ -65,7 +65,7 @@ Every figure below comes from the schematic with estimated wire loads, from `sig
 | Loop step ripple | at most -40 dB | -72.4 dB | -63.4 dB (ss_hot) | loop |
 | IIP3 at 4 GHz, stretch | at least -12 dBm | -23.7 dBm, unmet | | iip3 |
 
-The kick and loop figures at ff_hot, and the loop figure at ss_cold and ff_hot, were not run outside CI. The noise figure at ff_hot misses the specification and stands on the pending list, as do the model rows, the drawn core and the planted faults. Everything still open is in signoff/pending, which CI prints.
+The loop figure's worst corner comes from the CI run's table, which holds it at every corner. The noise figure at ff_hot misses the specification and stands on the pending list, as do the model rows, the drawn core and the planted faults. Everything still open is in signoff/pending, which CI prints.
 
 ## Set-up
 
