@@ -20,8 +20,13 @@ build/netlist/%.spice: design/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
+# Run the typical benches eight at a time, each in its own signoff folder.
 typical: netlists
-	@python3 -m baltrin.typical $(TYPICAL_BENCHES)
+	@$(MAKE) --no-print-directory -j8 --output-sync=target $(TYPICAL_BENCHES:%=typical-%)
+
+typical-%:
+	@echo "running $* at tt"
+	@signoff sim $(CONFIG) $* --corner tt
 
 test: netlists pytest signoff
 
