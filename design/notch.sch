@@ -154,19 +154,19 @@ C {lab_pin.sym} 40 1490 0 1 {name=l95 lab=T}
 C {lab_pin.sym} 0 1520 0 0 {name=l96 lab=A}
 C {lab_pin.sym} 40 1550 0 1 {name=l97 lab=S}
 C {lab_pin.sym} 40 1520 0 1 {name=l98 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1520 0 0 {name=MTB l=1u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1520 0 0 {name=MTB l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 1490 0 1 {name=l99 lab=S}
 C {lab_pin.sym} 320 1520 0 0 {name=l100 lab=VTG}
 C {lab_pin.sym} 360 1550 0 1 {name=l101 lab=F}
 C {lab_pin.sym} 360 1520 0 1 {name=l102 lab=VSS}
-T {MTB: 16 tail units of 1u/1u at code 0} 300 1570 0 0 0.15 0.15 {}
+T {MTB: 16 tail units of 1u/2u at code 0: L 2u lowers the tail's gm and its noise into node A} 300 1570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1520 0 0 {name=MW0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1490 0 1 {name=l103 lab=S0}
 C {lab_pin.sym} 640 1520 0 0 {name=l104 lab=B0}
 C {lab_pin.sym} 680 1550 0 1 {name=l105 lab=S}
 C {lab_pin.sym} 680 1520 0 1 {name=l106 lab=VSS}
 T {MW0: code switch at the drain, keeps the mirror undegenerated} 620 1570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 1520 0 0 {name=MT0 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 1520 0 0 {name=MT0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 1490 0 1 {name=l107 lab=S0}
 C {lab_pin.sym} 960 1520 0 0 {name=l108 lab=VTG}
 C {lab_pin.sym} 1000 1550 0 1 {name=l109 lab=F}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 1320 1490 0 1 {name=l111 lab=S1}
 C {lab_pin.sym} 1280 1520 0 0 {name=l112 lab=B1}
 C {lab_pin.sym} 1320 1550 0 1 {name=l113 lab=S}
 C {lab_pin.sym} 1320 1520 0 1 {name=l114 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 1700 0 0 {name=MT1 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1700 0 0 {name=MT1 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 1670 0 1 {name=l115 lab=S1}
 C {lab_pin.sym} -320 1700 0 0 {name=l116 lab=VTG}
 C {lab_pin.sym} -280 1730 0 1 {name=l117 lab=F}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 40 1670 0 1 {name=l119 lab=S2}
 C {lab_pin.sym} 0 1700 0 0 {name=l120 lab=B2}
 C {lab_pin.sym} 40 1730 0 1 {name=l121 lab=S}
 C {lab_pin.sym} 40 1700 0 1 {name=l122 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1700 0 0 {name=MT2 l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1700 0 0 {name=MT2 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 1670 0 1 {name=l123 lab=S2}
 C {lab_pin.sym} 320 1700 0 0 {name=l124 lab=VTG}
 C {lab_pin.sym} 360 1730 0 1 {name=l125 lab=F}
@@ -198,6 +198,10 @@ C {lab_pin.sym} 640 1700 0 0 {name=l128 lab=ENI}
 C {lab_pin.sym} 680 1730 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 680 1700 0 1 {name=l130 lab=VSS}
 T {MF: minimum-length footer: 15 mV at the largest tail, leaks least} 620 1750 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 980 1700 0 0 {name=CFOOT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 980 1670 0 1 {name=l300 lab=F}
+C {lab_pin.sym} 980 1730 0 1 {name=l301 lab=VSS}
+T {CFOOT: 0.6 pF: holds the tail sources still at RF, so the footer's channel noise never reaches the pair} 940 1750 0 0 0.15 0.15 {}
 T {Constant-gm loop: gm of MN1 = c / R_q, R_q scaled from Q w0 Lf} -400 1980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 2100 0 0 {name=MP1 l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 2070 0 1 {name=l131 lab=VDD}
@@ -247,7 +251,7 @@ C {sg13g2_pr/rppd.sym} 340 2280 0 0 {name=RQ w=1e-6 l=25e-6 model=rppd body=VSS 
 C {lab_pin.sym} 340 2250 0 1 {name=l163 lab=SQ}
 C {lab_pin.sym} 340 2310 0 1 {name=l164 lab=VSS}
 T {RQ: 6.5 kohm: k near 0.75 at tt; its path never opens} 300 2330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 2280 0 0 {name=MND l=1u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2280 0 0 {name=MND l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 2250 0 1 {name=l165 lab=VTG}
 C {lab_pin.sym} 640 2280 0 0 {name=l166 lab=VTG}
 C {lab_pin.sym} 680 2310 0 1 {name=l167 lab=VSS}
