@@ -14,17 +14,19 @@ CONFIG = ROOT / "signoff" / "baltrin.toml"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
-SWEEPS = """* Trim levels and notch sweeps at every code
-.include {header}
+# models, leaves, environment, and the LNA between its ports
+PREAMBLE = """.include {header}
 .include {netlist}
+{schematic_leaves}
 .include {root}/benches/environment.spice
-
-* ports and supply
 Vport1 src 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 out 0 dc 0 ac 0 portnum 2 z0 50
 Vsupply sup 0 {{vdd}}
 Xlna src out sup lna_enabled
+"""
 
+SWEEPS = """* Trim levels and notch sweeps at every code
+{preamble}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -44,19 +46,12 @@ end
 """
 
 TAIL = """* Tail current at the kept code
-.include {header}
-.include {netlist}
-.include {root}/benches/environment.spice
+{preamble}
 .control
 alterparam trimcode = {code}
 reset
 .endc
 .include {root}/benches/tail_current.spice
-
-Vport1 src 0 dc 0 ac 1 portnum 1 z0 50
-Vport2 out 0 dc 0 ac 0 portnum 2 z0 50
-Vsupply sup 0 {{vdd}}
-Xlna src out sup lna_enabled
 .end
 """
 
@@ -88,11 +83,14 @@ def run(folder, name, text):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    paths = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "root": ROOT}
+    # leaves named on the command line come from their schematic netlists
+    schematic_leaves = "\n".join(f".include {ROOT}/build/netlist/{leaf}.spice" for leaf in sys.argv[1:])
+    preamble = PREAMBLE.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                               schematic_leaves=schematic_leaves, root=ROOT)
     spice_init(folder)
 
     # sweep every code
-    run(folder, "sweeps.sp", SWEEPS.format(**paths))
+    run(folder, "sweeps.sp", SWEEPS.format(preamble=preamble))
     levels = []
     for code in range(8):
         columns = measure.read_columns(folder / f"level_c{code}.txt")
@@ -110,7 +108,7 @@ def main():
     print(f"notch_depth_db = {depth:.3f}")
 
     # tail current at the kept code
-    output = run(folder, "tail.sp", TAIL.format(code=code, **paths))
+    output = run(folder, "tail.sp", TAIL.format(preamble=preamble, root=ROOT, code=code))
     for line in output.splitlines():
         found = FIGURE.match(line.strip())
         if found and found.group(1) in ("tail_ua", "tail_ratio"):
