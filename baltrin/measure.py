@@ -225,6 +225,17 @@ def wakeup_time(time, signal, frequency, edge, window=1e-9, tolerance_db=1.0,
     return float(ends[last + 1] - edge)
 
 
+def gain_step_db(time, signal, frequency, start, window=2e-9):
+    """Largest change of the tone's gain between consecutive windows after start, in dB.
+
+    Taken from the wake-up time on, it shows a late step, such as the end of a precharge window.
+    """
+    ends, amplitudes = envelope(time, signal, frequency, start, np.asarray(time, dtype=float)[-1], window)
+    if np.any(amplitudes <= 0):
+        raise MeasurementError("no tone reaches the output in a window")
+    return float(np.max(np.abs(np.diff(20 * np.log10(amplitudes)))))
+
+
 def kick_residual(time, signal, kick, floor_db=KICK_FLOOR_DB):
     """Ringing 30 to 40 ns after the kick against its first 5 ns, in dB.
 
@@ -323,3 +334,66 @@ def farthest_from_one(ratios):
     if not ratios or any(not np.isfinite(ratio) or ratio <= 0 for ratio in ratios):
         raise MeasurementError(f"ratios must be positive and finite: {ratios}")
     return max(ratios, key=lambda ratio: abs(np.log(ratio)))
+
+
+# blocks of the noise budget, by the instance name under the LNA
+NOISE_BLOCKS = {"xinput": "input_stage", "xls": "input_stage", "xld1": "input_stage", "xrd1": "input_stage",
+                "xnotch": "notch", "xlf": "notch", "xgain": "gain_stage", "xld2": "gain_stage",
+                "xrb": "gain_stage", "xbuffer": "buffer", "xbias": "bias"}
+
+
+def read_noise_totals(path):
+    """Integrated output noise of each source from ngspice's 'print all' of the noise2 plot, in V rms."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}")
+    totals = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].startswith("onoise_total"):
+            try:
+                totals[words[0]] = float(words[2])
+            except ValueError:
+                raise MeasurementError(f"unreadable noise line: {line!r}")
+    if "onoise_total" not in totals:
+        raise MeasurementError(f"{path} holds no onoise_total")
+    return totals
+
+
+def noise_shares(totals):
+    """Each device's share of the output noise power, and each block's, from read_noise_totals.
+
+    A device's entry is one that no other entry extends, so its parts (idid, igig, thermal) are not counted twice.
+    """
+    total = totals.get("onoise_total", 0.0)
+    if not np.isfinite(total) or total <= 0:
+        raise MeasurementError("the total output noise must be positive")
+    prefix = "onoise_total_"
+    names = [name[len(prefix):] for name in totals if name.startswith(prefix)]
+    known = set(names)
+    devices = {}
+    for name in names:
+        cuts = [index for index, letter in enumerate(name) if letter == "_"]
+        if any(name[:index] in known for index in cuts):
+            continue
+        devices[name] = (totals[prefix + name] / total) ** 2
+    if not devices:
+        raise MeasurementError("no device noise in the totals")
+    blocks = {}
+    for name, share in devices.items():
+        path = name.split(".")
+        block = next((NOISE_BLOCKS[part] for part in path if part in NOISE_BLOCKS), "top")
+        blocks[block] = blocks.get(block, 0.0) + share
+    return devices, blocks
+
+
+def noise_source_name(name):
+    """A short name for a noise source: its instance path below the LNA, without the model's name."""
+    path = name.split(".")
+    if "xdut" not in path:
+        raise MeasurementError(f"noise source {name} is not in the LNA")
+    parts = [part for part in path[path.index("xdut") + 1:] if not part.startswith("nsg13")]
+    if not parts:
+        raise MeasurementError(f"noise source {name} has no instance name")
+    return "_".join(part[1:] if part.startswith("x") else part for part in parts)

@@ -30,6 +30,9 @@ KICK_TIME = 10e-9
 STARTUP_EDGE_WINDOW = (185e-9, 205e-9)
 STARTUP_RAMP_WINDOW = (10.18e-6, 10.2e-6)
 
+# devices listed in the noise budget
+BUDGET_DEVICES = 10
+
 # step into the loop's gate line of the loop bench
 LOOP_STEP = 10e-9
 
@@ -64,14 +67,17 @@ def stability():
 
 
 def wakeup():
-    worst = 0.0
+    worst, steepest = 0.0, 0.0
     for case in ("switched", "on"):
         columns = data(f"wakeup_{case}.txt")
-        time_ns = 1e9 * measure.wakeup_time(measure.column(columns, "time"), measure.column(columns, "v(out)"),
-                                            WAKEUP_HZ, WAKEUP_EDGE)
+        time, signal = measure.column(columns, "time"), measure.column(columns, "v(out)")
+        time_ns = 1e9 * measure.wakeup_time(time, signal, WAKEUP_HZ, WAKEUP_EDGE)
+        step_db = measure.gain_step_db(time, signal, WAKEUP_HZ, WAKEUP_EDGE + 1e-9 * time_ns)
         yield f"wakeup_{case}_ns", time_ns
-        worst = max(worst, time_ns)
+        yield f"gain_step_{case}_db", step_db
+        worst, steepest = max(worst, time_ns), max(steepest, step_db)
     yield "wakeup_ns", worst
+    yield "gain_step_db", steepest
 
 
 def kick():
@@ -123,8 +129,18 @@ def loop():
     yield "ripple_db", worst
 
 
+def noise_budget():
+    devices, blocks = measure.noise_shares(measure.read_noise_totals(
+        os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_totals.txt")))
+    for block, share in sorted(blocks.items()):
+        yield f"{block}_pct", 100 * share
+    for name, share in sorted(devices.items(), key=lambda item: -item[1])[:BUDGET_DEVICES]:
+        yield f"{measure.noise_source_name(name)}_pct", 100 * share
+
+
 BENCHES = {"sparam": sparam, "noise": noise, "stability": stability, "wakeup": wakeup,
-           "kick": kick, "function": function, "iip3": iip3, "startup": startup, "loop": loop}
+           "kick": kick, "function": function, "iip3": iip3, "startup": startup, "loop": loop,
+           "noise_budget": noise_budget}
 
 
 def main(arguments):

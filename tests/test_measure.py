@@ -258,6 +258,69 @@ def test_wakeup_with_no_tone_fails():
         measure.wakeup_time(time, signal, 4e9, 5e-9)
 
 
+
+def test_gain_step_of_a_late_step_in_both_directions():
+    # 0.7 dB up at 35 ns after the edge, then down by the same
+    up = 10 ** (0.7 / 20)
+    time, signal = burst(lambda t: np.where(t < 35e-9, 1.0, up))
+    assert measure.gain_step_db(time, signal, 4e9, 20e-9) == pytest.approx(0.7, abs=0.05)
+    time, signal = burst(lambda t: np.where(t < 35e-9, up, 1.0))
+    assert measure.gain_step_db(time, signal, 4e9, 20e-9) == pytest.approx(0.7, abs=0.05)
+
+
+def test_gain_step_of_a_smooth_settling_is_small():
+    # 35 ns after the edge the envelope is within 0.01 dB of final
+    time, signal = burst(lambda t: 1 - np.exp(-t / 5e-9))
+    assert measure.gain_step_db(time, signal, 4e9, 40e-9) < 0.02
+
+
+def test_gain_step_with_a_silent_window_fails():
+    time, signal = burst(lambda t: np.where((t > 50e-9) & (t < 60e-9), 0.0, 1.0))
+    with pytest.raises(MeasurementError):
+        measure.gain_step_db(time, signal, 4e9, 20e-9)
+
+
+# noise budget
+
+def write_totals(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_noise_shares_known_answer(tmp_path):
+    # 0.6 and 0.8 of the total in volts give 36% and 64% of the power; parts are not counted again
+    path = write_totals(tmp_path / "totals.txt", [
+        "onoise_total = 1.000000e-05",
+        "onoise_total_n.xlna.xbench.xdut.xinput.xm1.nsg13_lv_nmos = 6.000000e-06",
+        "onoise_total_n.xlna.xbench.xdut.xinput.xm1.nsg13_lv_nmos_idid = 5.900000e-06",
+        "onoise_total_r.xlna.xbench.xdut.xlf.r1 = 8.000000e-06",
+        "onoise_total_r.xlna.xbench.xdut.xlf.r1_thermal = 8.000000e-06",
+        "inoise_total = 3.000000e-06"])
+    devices, blocks = measure.noise_shares(measure.read_noise_totals(path))
+    assert devices == pytest.approx({"n.xlna.xbench.xdut.xinput.xm1.nsg13_lv_nmos": 0.36,
+                                     "r.xlna.xbench.xdut.xlf.r1": 0.64})
+    assert blocks == pytest.approx({"input_stage": 0.36, "notch": 0.64})
+
+
+def test_noise_source_names():
+    assert measure.noise_source_name("n.xlna.xbench.xdut.xnotch.xm6.nsg13_lv_nmos") == "notch_m6"
+    assert measure.noise_source_name("r.xlna.xbench.xdut.xlf.r1") == "lf_r1"
+    with pytest.raises(MeasurementError):
+        measure.noise_source_name("r.xother.r1")
+
+
+def test_noise_totals_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.read_noise_totals(tmp_path / "absent.txt")
+    with pytest.raises(MeasurementError):
+        measure.read_noise_totals(write_totals(tmp_path / "a.txt", ["onoise_total_r.x.r1 = 1e-6"]))
+    with pytest.raises(MeasurementError):
+        measure.read_noise_totals(write_totals(tmp_path / "b.txt", ["onoise_total = 1e-5",
+                                                                   "onoise_total_r.x.r1 = abc"]))
+    with pytest.raises(MeasurementError):
+        measure.noise_shares({"onoise_total": 0.0, "onoise_total_r.x.r1": 1e-6})
+
+
 # kick
 
 def ringing(quality, kick=10e-9, stop=55e-9, frequency=5.5e9):
