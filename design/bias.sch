@@ -294,10 +294,17 @@ C {lab_pin.sym} 420 1600 0 1 {name=l196 lab=VSS}
 T {MS1: wide, so the clamp keeps its drain voltage} 460 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MC2 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 1 {name=l197 lab=X2}
-C {lab_pin.sym} 780 1600 0 0 {name=l198 lab=G2}
+C {lab_pin.sym} 780 1600 0 0 {name=l198 lab=GC2}
 C {lab_pin.sym} 820 1630 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 820 1600 0 1 {name=l200 lab=VSS}
 T {MC2: one finger of M2 at 1x current} 860 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1800 0 0 {name=RC2 w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1770 0 1 {name=l400 lab=G2}
+C {lab_pin.sym} 800 1830 0 1 {name=l401 lab=GC2}
+T {RC2, CC2: 10 kohm and 54 fF, a 0.6 ns low-pass into the clamp's gate. The clamp then holds G2 at DC but no longer loads the 4 GHz signal there, which took 0.7 dB of gain until the precharge window ended.} 860 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CC2 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1770 0 1 {name=l402 lab=GC2}
+C {lab_pin.sym} 1200 1830 0 1 {name=l403 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MS2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l201 lab=G2}
 C {lab_pin.sym} 1180 1600 0 0 {name=l202 lab=PREC}
