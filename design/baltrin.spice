@@ -43,10 +43,10 @@ Xbias IREF EN ENI VCAS R1 R2 RO G1 G2 GO VDD VSS bias
 XCdec1 VDD VSS cap_cmim w=70u l=70u m=1
 XCdec2 VDD VSS cap_cmim w=70u l=70u m=1
 
-* estimated wire loads of the schematic leaves
-Xwires_input A RFIN G1 VSS wires_input_stage
-Xwires_gain B G2 VCAS VSS wires_gain_stage
-Xwires_buffer B OUT GO ENI VDD VSS wires_buffer
+* estimated wires between the leaves
+Xroutes RFIN A T B G2 OUT VSS routes
+
+* estimated wire loads of the leaves not yet drawn
 Xwires_notch A T ENI VDD VSS wires_notch
 Xwires_bias R1 R2 RO G1 G2 GO VSS wires_bias
 

@@ -1,25 +1,7 @@
 * Estimated wire loads
 
 * Each leaf's nets get a kit parasitic capacitance to VSS until the leaf is drawn and extracted.
-.subckt wires_input_stage A RFIN G1 VSS
-XCa A VSS cparasitic c=10f
-XCrfin RFIN VSS cparasitic c=15f
-XCg1 G1 VSS cparasitic c=5f
-.ends wires_input_stage
-
-.subckt wires_gain_stage B G2 VCAS VSS
-XCb B VSS cparasitic c=10f
-XCg2 G2 VSS cparasitic c=5f
-XCvcas VCAS VSS cparasitic c=5f
-.ends wires_gain_stage
-
-.subckt wires_buffer B OUT GO ENI VDD VSS
-XCb B VSS cparasitic c=5f
-XCout OUT VSS cparasitic c=10f
-XCgo GO VSS cparasitic c=3f
-XCeni ENI VSS cparasitic c=3f
-.ends wires_buffer
-
+* A drawn leaf's subcircuit is gone: its extraction carries its own wiring.
 .subckt wires_notch A T ENI VDD VSS
 XCa A VSS cparasitic c=8f
 XCt T VSS cparasitic c=8f
@@ -34,3 +16,13 @@ XCg1 G1 VSS cparasitic c=3f
 XCg2 G2 VSS cparasitic c=3f
 XCgo GO VSS cparasitic c=3f
 .ends wires_bias
+
+* Wires between the leaves, in the top level, estimated until the top level is drawn
+.subckt routes RFIN A T B G2 OUT VSS
+XCrfin RFIN VSS cparasitic c=10f
+XCa A VSS cparasitic c=8f
+XCt T VSS cparasitic c=4f
+XCb B VSS cparasitic c=6f
+XCg2 G2 VSS cparasitic c=3f
+XCout OUT VSS cparasitic c=5f
+.ends routes

@@ -1,0 +1,6 @@
+* Rollett K at every code, buffer as configured, the other leaves from their schematics
+.include build/netlist/input_stage.spice
+.include build/netlist/gain_stage.spice
+.include build/netlist/notch.spice
+.include build/netlist/bias.spice
+.include benches/stability.sp

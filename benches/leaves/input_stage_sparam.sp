@@ -1,0 +1,6 @@
+* S-parameters after trim, input stage as configured, the other leaves from their schematics
+.include build/netlist/gain_stage.spice
+.include build/netlist/notch.spice
+.include build/netlist/bias.spice
+.include build/netlist/buffer.spice
+.include benches/sparam.sp
