@@ -74,7 +74,8 @@ def run(folder, name, text):
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=1200,
                             env=environment)
     (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
-    failed = result.returncode != 0 or re.search(r"(?m)^Error|fatal|singular|Timestep too small",
+    # a singular-matrix warning that gmin stepping recovers from is no failure; an operating point that fails is
+    failed = result.returncode != 0 or re.search(r"(?m)^Error|fatal|Timestep too small|could not be simulated|aborted",
                                                  result.stdout + result.stderr)
     if failed:
         raise measure.MeasurementError(f"ngspice failed on {name}, see {deck.stem}.log")

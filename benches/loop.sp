@@ -18,10 +18,11 @@ foreach code 0 7
   alterparam trimcode = $code
   reset
 
-  * Save device vectors after reset, since a reset leaves an earlier save frozen at its last value.
-  save @n.xlna.xbench.xdut.xnotch.xmf.nsg13_lv_nmos[ids]
+  * Save after reset, since a reset leaves an earlier save frozen at its last value.
+  * The tail current is read across the notch's sense resistor; the ripple is a ratio, so its scale drops out.
+  save xlna.xbench.xdut.xnotch.sense
   tran 10p 215n 0 10p
-  let tail = @n.xlna.xbench.xdut.xnotch.xmf.nsg13_lv_nmos[ids]
+  let tail = v(xlna.xbench.xdut.xnotch.sense)
   wrdata loop_c{$code}.txt tail
   destroy all
 end

@@ -18,6 +18,8 @@ Xramp src_ramp out_ramp sup_ramp lna_ramping
 * Hold the reference loop's gate line started during the operating point; the transient releases it.
 .ic v(xlna.xbench.xdut.xnotch.vn)=0.55
 
+* The tail current is read as the voltage across the notch's sense resistor; only ratios are used here.
+
 * wake at the edge with IREF switched
 .control
 alterparam wake = 1
@@ -29,13 +31,13 @@ reset
 .control
 set wr_singlescale
 set wr_vecnames
-save @n.xlna.xbench.xdut.xnotch.xmf.nsg13_lv_nmos[ids]
-save @n.xwake.xbench.xdut.xnotch.xmf.nsg13_lv_nmos[ids]
-save @n.xramp.xbench.xdut.xnotch.xmf.nsg13_lv_nmos[ids]
+save xlna.xbench.xdut.xnotch.sense
+save xwake.xbench.xdut.xnotch.sense
+save xramp.xbench.xdut.xnotch.sense
 tran 1n 10.2u 0 2n
-let tail_held = @n.xlna.xbench.xdut.xnotch.xmf.nsg13_lv_nmos[ids]
-let tail_edge = @n.xwake.xbench.xdut.xnotch.xmf.nsg13_lv_nmos[ids]
-let tail_ramp = @n.xramp.xbench.xdut.xnotch.xmf.nsg13_lv_nmos[ids]
+let tail_held = v(xlna.xbench.xdut.xnotch.sense)
+let tail_edge = v(xwake.xbench.xdut.xnotch.sense)
+let tail_ramp = v(xramp.xbench.xdut.xnotch.sense)
 wrdata startup.txt tail_held tail_edge tail_ramp
 .endc
 .end

@@ -2,9 +2,16 @@
 
 * Decks name the LNA instance Xlna (an lna_enabled) and its supply node sup.
 * A constant-gm loop sets gm, not current, so the tail's design value differs by corner. The values at code 0 come from the notch block bench, and the tail follows the code as (16 + code)/16.
+
+* The tail current is read across the notch's sense resistor RSENSE, since extraction renames devices.
+* A bench copy of the same rppd, fed 100 uA, gives its resistance at this corner and temperature.
+Isense_replica 0 sense_replica 100u
+Xsense_replica sense_replica 0 0 rppd w=4e-6 l=1e-6 m=1 b=0
+
 .control
 op
-let tail_ua = @n.xlna.xbench.xdut.xnotch.xmf.nsg13_lv_nmos[ids]*1e6
+let sense_ohms = v(sense_replica)/100e-6
+let tail_ua = v(xlna.xbench.xdut.xnotch.sense)/sense_ohms*1e6
 echo "tail_ua = $&tail_ua"
 
 * design value at this corner and code

@@ -90,28 +90,28 @@ C {sg13g2_pr/cap_cmim.sym} -300 760 0 0 {name=CF model=cap_cmim w=3.2u l=3.2u m=
 C {lab_pin.sym} -300 730 0 1 {name=l57 lab=T}
 C {lab_pin.sym} -300 790 0 1 {name=l58 lab=VSS}
 T {CF: fixed 15.8 fF: code 3 to 4 near 5.5 GHz with Lf 14 nH} -340 810 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 20 760 0 0 {name=C0 model=cap_cmim w=2.05u l=2.05u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 20 760 0 0 {name=C0 model=cap_cmim w=1.59u l=1.59u m=1 spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l59 lab=T}
 C {lab_pin.sym} 20 790 0 1 {name=l60 lab=D0}
-T {C0: LSB 6.6 fF: step about 2.2%} -20 810 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 340 760 0 0 {name=C1A model=cap_cmim w=1.82u l=1.82u m=1 spiceprefix=X}
+T {C0: LSB 4.0 fF: a step near 70 MHz keeps the trimmed notch within 35 MHz of 5.5 GHz} -20 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 340 760 0 0 {name=C1A model=cap_cmim w=1.41u l=1.41u m=1 spiceprefix=X}
 C {lab_pin.sym} 340 730 0 1 {name=l61 lab=T}
 C {lab_pin.sym} 340 790 0 1 {name=l62 lab=D1}
-T {C1A: bit 1, two units of 5.3 fF} 300 810 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 660 760 0 0 {name=C1B model=cap_cmim w=1.82u l=1.82u m=1 spiceprefix=X}
+T {C1A: bit 1, two units of 3.2 fF} 300 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 660 760 0 0 {name=C1B model=cap_cmim w=1.41u l=1.41u m=1 spiceprefix=X}
 C {lab_pin.sym} 660 730 0 1 {name=l63 lab=T}
 C {lab_pin.sym} 660 790 0 1 {name=l64 lab=D1}
-C {sg13g2_pr/cap_cmim.sym} 980 760 0 0 {name=C2A model=cap_cmim w=1.67u l=1.67u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 760 0 0 {name=C2A model=cap_cmim w=1.29u l=1.29u m=1 spiceprefix=X}
 C {lab_pin.sym} 980 730 0 1 {name=l65 lab=T}
 C {lab_pin.sym} 980 790 0 1 {name=l66 lab=D2}
-T {C2A: MSB, four units of 4.5 fF} 940 810 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 760 0 0 {name=C2B model=cap_cmim w=1.67u l=1.67u m=1 spiceprefix=X}
+T {C2A: MSB, four units of 2.7 fF} 940 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 760 0 0 {name=C2B model=cap_cmim w=1.29u l=1.29u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 730 0 1 {name=l67 lab=T}
 C {lab_pin.sym} 1300 790 0 1 {name=l68 lab=D2}
-C {sg13g2_pr/cap_cmim.sym} -300 940 0 0 {name=C2C model=cap_cmim w=1.67u l=1.67u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 940 0 0 {name=C2C model=cap_cmim w=1.29u l=1.29u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 910 0 1 {name=l69 lab=T}
 C {lab_pin.sym} -300 970 0 1 {name=l70 lab=D2}
-C {sg13g2_pr/cap_cmim.sym} 20 940 0 0 {name=C2D model=cap_cmim w=1.67u l=1.67u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 20 940 0 0 {name=C2D model=cap_cmim w=1.29u l=1.29u m=1 spiceprefix=X}
 C {lab_pin.sym} 20 910 0 1 {name=l71 lab=T}
 C {lab_pin.sym} 20 970 0 1 {name=l72 lab=D2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 940 0 0 {name=MS0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -132,14 +132,14 @@ C {lab_pin.sym} 960 940 0 0 {name=l82 lab=B2}
 C {lab_pin.sym} 1000 970 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1000 940 0 1 {name=l84 lab=VSS}
 T {MS2: W 12u: Ron 60 ohm} 940 990 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1300 940 0 0 {name=R0 w=0.5e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 940 0 0 {name=R0 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 910 0 1 {name=l85 lab=D0}
 C {lab_pin.sym} 1300 970 0 1 {name=l86 lab=NB0}
-T {R0: 100 kohm: off-state loss near 4 ohm a bit, settles in a few ns} 1260 990 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -300 1120 0 0 {name=R1 w=0.5e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R0: 100 kohm in rhigh, a fifth of the rppd length: a long pull-up is a distributed RC on D that costs notch depth} 1260 990 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} -300 1120 0 0 {name=R1 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 1090 0 1 {name=l87 lab=D1}
 C {lab_pin.sym} -300 1150 0 1 {name=l88 lab=NB1}
-C {sg13g2_pr/rppd.sym} 20 1120 0 0 {name=R2 w=0.5e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 20 1120 0 0 {name=R2 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 1090 0 1 {name=l89 lab=D2}
 C {lab_pin.sym} 20 1150 0 1 {name=l90 lab=NB2}
 T {Cross-coupled pair across Lf and its code-following tail} -400 1400 0 0 0.3 0.3 {}
@@ -195,9 +195,13 @@ C {lab_pin.sym} 360 1700 0 1 {name=l126 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1700 0 0 {name=MF l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1670 0 1 {name=l127 lab=F}
 C {lab_pin.sym} 640 1700 0 0 {name=l128 lab=ENI}
-C {lab_pin.sym} 680 1730 0 1 {name=l129 lab=VSS}
+C {lab_pin.sym} 680 1730 0 1 {name=l129 lab=SENSE}
 C {lab_pin.sym} 680 1700 0 1 {name=l130 lab=VSS}
 T {MF: minimum-length footer: 15 mV at the largest tail, leaks least} 620 1750 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1300 1700 0 0 {name=RSENSE w=4e-6 l=1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 1670 0 1 {name=l302 lab=SENSE}
+C {lab_pin.sym} 1300 1730 0 1 {name=l303 lab=VSS}
+T {RSENSE: about 80 ohm, under 20 mV at the largest tail. The benches read the tail current across it, since extraction renames the devices.} 1260 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 980 1700 0 0 {name=CFOOT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 980 1670 0 1 {name=l300 lab=F}
 C {lab_pin.sym} 980 1730 0 1 {name=l301 lab=VSS}

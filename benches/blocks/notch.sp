@@ -41,6 +41,10 @@ Xlfp ap tp coil l=14n f0=5.5g q=10
 Xpassive ap tp trim2 trim1 trim0 0 vddp 0 notch
 Xwiresp ap tp 0 vddp 0 wires_notch
 
+* Tail current across the sense resistor, scaled by a bench copy fed 100 uA
+Isense_replica 0 sense_replica 100u
+Xsense_replica sense_replica 0 0 rppd w=4e-6 l=1e-6 m=1 b=0
+
 * Kick into the loop's gate line
 Vkick kick 0 dc 0
 Ckick kick xdut.vn 10f
@@ -65,7 +69,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter vtrim1 dc = level1
   alter vtrim0 dc = level0
   op
-  let tail = @n.xdut.xmf.nsg13_lv_nmos[ids]*1e6
+  let tail = v(xdut.sense)/v(sense_replica)*100
   echo "tail_ua_c$code = $&tail"
   ac lin 3401 3.1g 6.5g
   meas ac peak MAX vdb(a) from=3.1g to=4.8g
@@ -87,9 +91,9 @@ foreach code 0 7
   alter vtrim1 dc = level
   alter vtrim0 dc = level
   alter @vkick[pwl] = [ 0 0 20n 0 20.1n 0.2 ]
-  save @n.xdut.xmf.nsg13_lv_nmos[ids]
+  save xdut.sense sense_replica
   tran 20p 220n
-  let tailt = @n.xdut.xmf.nsg13_lv_nmos[ids]*1e6
+  let tailt = v(xdut.sense)/v(sense_replica)*100
   meas tran early PP tailt from=20n to=60n
   meas tran late PP tailt from=180n to=220n
   let ratio = late/early
