@@ -2,13 +2,20 @@
 
 LEAVES := input_stage gain_stage notch bias buffer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIG := signoff/baltrin.toml
+CONFIGS := $(CONFIG) $(LEAVES:%=signoff/%.toml)
 TYPICAL_BENCHES := function sparam noise trim wakeup power powerdown stability kick startup iip3
+CROSSING_BENCHES := sparam stability trim wakeup
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs
+COIL_BENCHES := trim stability kick notch_block
+COIL_CORNERS := ff_cold ss_hot
 
-.PHONY: all netlists typical test pytest signoff clean
+.PHONY: all netlists layout pictures typical crossings test pytest signoff clean
 
-all: netlists typical
+all: netlists layout typical
 
 netlists: $(NETLISTS)
 
@@ -20,21 +27,48 @@ build/netlist/%.spice: design/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
+layout: $(LAYOUTS)
+
+# Draw each leaf with the kit's PCells.
+build/layout/%.gds: layout/%.py layout/common.py layout/draw.py
+	@mkdir -p build/layout
+	@LEAVES=$* $(KLAYOUT) -r layout/draw.py
+	@test -s $@ || { echo "layout of $* was not written"; exit 1; }
+
+# Pictures of the drawn leaves for the documents
+pictures: $(LAYOUTS)
+	@LEAVES="$(LEAVES)" $(KLAYOUT) -r layout/picture.py
+
 # Run the typical benches eight at a time, each in its own signoff folder.
-typical: netlists
+typical: netlists layout
 	@$(MAKE) --no-print-directory -j8 --output-sync=target $(TYPICAL_BENCHES:%=typical-%)
 
 typical-%:
 	@echo "running $* at tt"
 	@signoff sim $(CONFIG) $* --corner tt
 
-test: netlists pytest signoff
+# Crossings outside CI: each bench runs its corners one after another, the benches side by side.
+crossings: netlists layout
+	@$(MAKE) --no-print-directory -j8 --output-sync=target $(CROSSING_BENCHES:%=crossing-%) $(COIL_BENCHES:%=coil-%)
+
+crossing-%:
+	@for corner in $(CROSSING_CORNERS); do echo "running $* at $$corner"; \
+	  signoff sim benches/crossings/crossings.toml $* --corner $$corner --samples 0 || exit 1; done
+
+coil-%:
+	@for corner in $(COIL_CORNERS); do echo "running $* at $$corner with aluminium coils"; \
+	  signoff sim benches/crossings/coil.toml $* --corner $$corner --samples 0 || exit 1; done
+
+test: netlists layout pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG); status=$$?; echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+# Every configuration runs, whatever an earlier one gave; the worst status is kept.
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; \
+	  signoff run $$config || status=1; echo; done; \
+	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

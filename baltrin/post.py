@@ -22,6 +22,8 @@ IIP3_WINDOW = (10e-9, 30e-9)
 # enable edge and tone of the wakeup bench
 WAKEUP_EDGE = 5e-9
 WAKEUP_HZ = 4.0e9
+# the gain step is read from 10 ns after the wake-up time, past the end of the approach
+STEP_DELAY = 10e-9
 
 # kick of the kick bench
 KICK_TIME = 10e-9
@@ -72,7 +74,7 @@ def wakeup():
         columns = data(f"wakeup_{case}.txt")
         time, signal = measure.column(columns, "time"), measure.column(columns, "v(out)")
         time_ns = 1e9 * measure.wakeup_time(time, signal, WAKEUP_HZ, WAKEUP_EDGE)
-        step_db = measure.gain_step_db(time, signal, WAKEUP_HZ, WAKEUP_EDGE + 1e-9 * time_ns)
+        step_db = measure.gain_step_db(time, signal, WAKEUP_HZ, WAKEUP_EDGE + 1e-9 * time_ns + STEP_DELAY)
         yield f"wakeup_{case}_ns", time_ns
         yield f"gain_step_{case}_db", step_db
         worst, steepest = max(worst, time_ns), max(steepest, step_db)

@@ -107,3 +107,18 @@ class Leaf:
     def write(self, path):
         self.layout.write(str(path))
         print(f"layout: wrote {path}")
+
+
+def tie_ring(leaf, x1, y1, x2, y2, width=1.0):
+    """A ring of ptap1 substrate ties whose outer edge is (x1, y1)-(x2, y2), joined on Metal1."""
+    height = y2 - y1
+    span = x2 - x1 - 2 * width - 1.0
+    leaf.device("ptap1", x1, y1, w=f"{width:g}u", l=f"{height:.2f}u")
+    leaf.device("ptap1", x2 - width, y1, w=f"{width:g}u", l=f"{height:.2f}u")
+    leaf.device("ptap1", x1 + width + 0.5, y1, w=f"{span:.2f}u", l=f"{width:g}u")
+    leaf.device("ptap1", x1 + width + 0.5, y2 - width, w=f"{span:.2f}u", l=f"{width:g}u")
+    inner = 0.08
+    leaf.box("Metal1", x1 + inner, y1 + inner, x2 - inner, y1 + width - inner)
+    leaf.box("Metal1", x1 + inner, y2 - width + inner, x2 - inner, y2 - inner)
+    leaf.box("Metal1", x1 + inner, y1 + inner, x1 + width - inner, y2 - inner)
+    leaf.box("Metal1", x2 - width + inner, y1 + inner, x2 - inner, y2 - inner)

@@ -1,6 +1,6 @@
 """Input stage: the common-gate device M1"""
 
-from common import Leaf
+from common import Leaf, tie_ring
 
 FINGERS = 40
 FINGER_WIDTH = 4.0  # M1 160u in 40 fingers of 4u
@@ -37,11 +37,9 @@ def draw():
     leaf.port("RFIN", "Metal3", left, 0.1, right, height / 2 - 0.15)
     leaf.port("A", "Metal3", left, height / 2 + 0.15, right, height - 0.1)
 
-    # substrate ties on both sides
-    for x0 in (left - 2.0, right + 1.0):
-        tie = leaf.device("ptap1", x0, 0, w="1u", l=f"{height:g}u")
-    leaf.port("VSS", "Metal1", right + 1.08, 0.08, right + 1.92, height - 0.08)
-    leaf.box("Metal1", left - 1.92, -1.0, right + 1.92, -0.6)
-    leaf.box("Metal1", left - 1.92, -1.0, left - 1.08, 0.5)
-    leaf.box("Metal1", right + 1.08, -1.0, right + 1.92, 0.5)
+    # substrate ring, with VSS brought up to Metal2 on its right side
+    ring = (left - 2.0, -1.5, right + 2.0, top + 1.6)
+    tie_ring(leaf, *ring)
+    leaf.via("Metal1", "Metal2", ring[2] - 0.92, 0.1, ring[2] - 0.08, height - 0.1)
+    leaf.port("VSS", "Metal2", ring[2] - 0.92, 0.1, ring[2] - 0.08, height - 0.1)
     return leaf

@@ -41,3 +41,17 @@ The precharge switches kicked the bypass nodes at the end of the fast-charge win
 ## Frozen device vector after reset
 
 A save of a device vector such as the footer's ids, given before alterparam and reset, kept returning the last value of the previous run for the whole transient. The loop bench now saves the vector after each reset.
+
+## Noise figure at the band edge
+
+The noise figure peaked at 4.8 GHz, 5.83 dB at ff_hot on the schematic. The noise budget (Noise budget, band edge) shows the notch leaf giving about half the output noise there: the pair, the tail and Lf's loss all inject into node A through the trap, whose reactance at 4.8 GHz is only about 130 ohm.
+
+- Attempt 1: tail units at L = 4 um, and a 0.6 pF MIM at the tail sources (CFOOT) so that the footer's channel noise no longer reaches the pair. The noise figure at ff_hot fell to 5.34 dB, but at ss_hot the tail sat 30 mV from leaving saturation, the notch depth fell to 19.4 dB and the function row to 19.2 dB. The tail units are now at L = 2 um with CFOOT kept: 5.32 dB at ff_hot, 5.41 dB at ss_hot, 5.12 dB at tt, notch depth 21.2 dB at ss_hot (schematic, `signoff sim` noise and trim at each corner).
+- Attempt 2: 18 tail units at code 0 in place of 16, for more enhancement. The depth at ss_hot rose by only 0.2 dB and the noise figure there rose to 5.53 dB, so the change was taken back.
+- Attempt 3: a rppd degeneration resistor under each tail unit (2 kohm for the 16-unit group, scaled for the rest), with L = 1 um for headroom. The tail's share of the output noise did not move: at 4.8 GHz the tail's gate-source capacitance bypasses the resistor. Taken back.
+
+The 5.5 dB limit is met on the schematic at every corner, but the 5.2 dB design target is reached only at tt.
+
+## Gain step at the end of the precharge window
+
+The 4 GHz gain rose by 0.7 dB about 35 ns after the enable edge at tt. The precharge clamp of G2 (MC2 through MS2) is a diode on the gain stage's input while the window is open, and it loaded the signal at G2. MC2's gate now takes G2 through a 10 kohm and 54 fF low-pass (RC2, CC2), so the clamp still holds the DC level but no longer loads the 4 GHz signal. The largest change between consecutive 2 ns windows after wake-up fell from 0.7 dB to 0.13 dB (tt, `signoff sim` wakeup, figure gain_step_db).
