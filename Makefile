@@ -49,15 +49,18 @@ typical-%:
 
 # Crossings outside CI: each bench runs its corners one after another, the benches side by side.
 crossings: netlists layout
+	@mkdir -p build/crossings
 	@$(MAKE) --no-print-directory -j8 --output-sync=target $(CROSSING_BENCHES:%=crossing-%) $(COIL_BENCHES:%=coil-%)
+	python3 -m baltrin.crossings doc/crossings.md build/crossings/*.log
 
+# A failed run is kept in the log, so the report shows it.
 crossing-%:
 	@for corner in $(CROSSING_CORNERS); do echo "running $* at $$corner"; \
-	  signoff sim benches/crossings/crossings.toml $* --corner $$corner --samples 0 || exit 1; done
+	  signoff sim benches/crossings/crossings.toml $* --corner $$corner --samples 0; done | tee build/crossings/$*.log
 
 coil-%:
 	@for corner in $(COIL_CORNERS); do echo "running $* at $$corner with aluminium coils"; \
-	  signoff sim benches/crossings/coil.toml $* --corner $$corner --samples 0 || exit 1; done
+	  signoff sim benches/crossings/coil.toml $* --corner $$corner --samples 0; done | tee build/crossings/coil_$*.log
 
 test: netlists layout pytest signoff
 
