@@ -48,6 +48,5 @@ Xroutes RFIN A T B G2 OUT VSS routes
 
 * estimated wire loads of the leaves not yet drawn
 Xwires_notch A T ENI VDD VSS wires_notch
-Xwires_bias R1 R2 RO G1 G2 GO VSS wires_bias
 
 .ends baltrin

@@ -8,15 +8,6 @@ XCt T VSS cparasitic c=8f
 XCeni ENI VSS cparasitic c=3f
 .ends wires_notch
 
-.subckt wires_bias R1 R2 RO G1 G2 GO VSS
-XCr1 R1 VSS cparasitic c=3f
-XCr2 R2 VSS cparasitic c=3f
-XCro RO VSS cparasitic c=3f
-XCg1 G1 VSS cparasitic c=3f
-XCg2 G2 VSS cparasitic c=3f
-XCgo GO VSS cparasitic c=3f
-.ends wires_bias
-
 * Wires between the leaves, in the top level, estimated until the top level is drawn
 .subckt routes RFIN A T B G2 OUT VSS
 XCrfin RFIN VSS cparasitic c=10f
