@@ -1,7 +1,7 @@
 * Tail current of the gm cell
 
 * Decks name the LNA instance Xlna (an lna_enabled) and its supply node sup.
-* A constant-gm loop sets gm, not current, so the tail's design value differs by corner. The values at code 0 come from the notch block bench, and the tail follows the code as (16 + code)/16.
+* A constant-gm loop sets gm, not current, so the tail's design value differs by corner. The values at code 0 come from the trim bench on the extracted leaves, and the tail follows the code as (16 + code)/16.
 
 * The tail current is read across the notch's sense resistor RSENSE, since extraction renames devices.
 * A bench copy of the same rppd, fed 100 uA, gives its resistance at this corner and temperature.
@@ -23,7 +23,7 @@ let cold = ($temp lt 0)
 let low = (supply lt 1.1)
 let high = (supply gt 1.3)
 let typical = (1 - low)*(1 - high)*(1 - hot)*(1 - cold)
-let tail_design = typical*84.7 + low*cold*49.6 + low*hot*76.6 + high*cold*91.5 + high*hot*128.9
+let tail_design = typical*72.9 + low*cold*44.1 + low*hot*69.1 + high*cold*75.9 + high*hot*108.8
 if tail_design > 0
   let tail_ratio = tail_ua/(tail_design*(16 + tail_code)/16)
   echo "tail_ratio = $&tail_ratio"

@@ -46,7 +46,4 @@ XCdec2 VDD VSS cap_cmim w=70u l=70u m=1
 * estimated wires between the leaves
 Xroutes RFIN A T B G2 OUT VSS routes
 
-* estimated wire loads of the leaves not yet drawn
-Xwires_notch A T ENI VDD VSS wires_notch
-
 .ends baltrin

@@ -86,32 +86,32 @@ C {lab_pin.sym} 0 360 0 0 {name=l54 lab=ENI}
 C {lab_pin.sym} 40 390 0 1 {name=l55 lab=ENB}
 C {lab_pin.sym} 40 360 0 1 {name=l56 lab=VDD}
 T {Trim bank from T to VSS. Each pull-up adds the same fixed capacitance to its bit, so the unit sizes are set for even steps in frequency, not binary areas} -400 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 760 0 0 {name=CF model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 760 0 0 {name=CF model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 730 0 1 {name=l57 lab=T}
 C {lab_pin.sym} -300 790 0 1 {name=l58 lab=VSS}
-T {CF: fixed 15.8 fF: code 3 to 4 near 5.5 GHz with Lf 14 nH} -340 810 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 20 760 0 0 {name=C0 model=cap_cmim w=1.59u l=1.59u m=1 spiceprefix=X}
+T {CF: fixed 19.4 fF, set on the extracted leaf: code 4 at tt, 2 at ss, 6 at ff} -340 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 20 760 0 0 {name=C0 model=cap_cmim w=1.83u l=1.83u m=1 spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l59 lab=T}
 C {lab_pin.sym} 20 790 0 1 {name=l60 lab=D0}
-T {C0: LSB 4.0 fF: a step near 70 MHz keeps the trimmed notch within 35 MHz of 5.5 GHz} -20 810 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 340 760 0 0 {name=C1A model=cap_cmim w=1.41u l=1.41u m=1 spiceprefix=X}
+T {C0: LSB 5.3 fF: a step near 90 MHz spans the corners with two codes to spare} -20 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 340 760 0 0 {name=C1A model=cap_cmim w=1.63u l=1.63u m=1 spiceprefix=X}
 C {lab_pin.sym} 340 730 0 1 {name=l61 lab=T}
 C {lab_pin.sym} 340 790 0 1 {name=l62 lab=D1}
-T {C1A: bit 1, two units of 3.2 fF} 300 810 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 660 760 0 0 {name=C1B model=cap_cmim w=1.41u l=1.41u m=1 spiceprefix=X}
+T {C1A: bit 1, two units of 4.2 fF} 300 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 660 760 0 0 {name=C1B model=cap_cmim w=1.63u l=1.63u m=1 spiceprefix=X}
 C {lab_pin.sym} 660 730 0 1 {name=l63 lab=T}
 C {lab_pin.sym} 660 790 0 1 {name=l64 lab=D1}
-C {sg13g2_pr/cap_cmim.sym} 980 760 0 0 {name=C2A model=cap_cmim w=1.29u l=1.29u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 760 0 0 {name=C2A model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X}
 C {lab_pin.sym} 980 730 0 1 {name=l65 lab=T}
 C {lab_pin.sym} 980 790 0 1 {name=l66 lab=D2}
-T {C2A: MSB, four units of 2.7 fF} 940 810 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 760 0 0 {name=C2B model=cap_cmim w=1.29u l=1.29u m=1 spiceprefix=X}
+T {C2A: MSB, four units of 3.6 fF} 940 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 760 0 0 {name=C2B model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 730 0 1 {name=l67 lab=T}
 C {lab_pin.sym} 1300 790 0 1 {name=l68 lab=D2}
-C {sg13g2_pr/cap_cmim.sym} -300 940 0 0 {name=C2C model=cap_cmim w=1.29u l=1.29u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 940 0 0 {name=C2C model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 910 0 1 {name=l69 lab=T}
 C {lab_pin.sym} -300 970 0 1 {name=l70 lab=D2}
-C {sg13g2_pr/cap_cmim.sym} 20 940 0 0 {name=C2D model=cap_cmim w=1.29u l=1.29u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 20 940 0 0 {name=C2D model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X}
 C {lab_pin.sym} 20 910 0 1 {name=l71 lab=T}
 C {lab_pin.sym} 20 970 0 1 {name=l72 lab=D2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 940 0 0 {name=MS0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -92,5 +92,40 @@ Each finding below came from reading the plan before any circuit existed. The fi
      - can hide an oscillation
      - The loop bench steps the loop's gate line through 10 fF at codes 0 and 7 and holds the tail ripple 100 to 200 ns later at least 40 dB under its first 20 ns.
      - loop at every corner.
+   * - F1
+     - At 4.8 GHz half the output noise comes from the notch leaf through the trap, and the noise figure peaked at 5.83 dB at ff_hot.
+     - blocks noise_figure
+     - Tail units at L = 2 um and CFOOT at the tail sources, see Noise budget, Band edge. L = 4 um took the tail out of saturation at ss_hot.
+     - noise and noise_budget at every corner.
+   * - F2
+     - The band-edge noise figure moves about 0.5 dB per trim code at ff_hot, because the trimmed notch lands up to half a step from 5.5 GHz.
+     - costs margin
+     - Bank units at 0.6 of their area, for a step near 70 MHz.
+     - noise and trim at every corner.
+   * - F3
+     - The G2 precharge clamp loaded the gain stage's input while the window was open, so the gain rose by 0.7 dB at its end.
+     - costs margin
+     - The clamp's gate takes G2 through a 10 kohm, 54 fF low-pass.
+     - wakeup at every corner, figure gain_step_db (no row).
+   * - F4
+     - Extraction renames devices, so a tail current read from the footer's drain current fails on the drawn notch.
+     - blocks start-up proof
+     - The tail current crosses a sense resistor, RSENSE, and each bench scales its voltage by a bench copy of the same rppd fed 100 uA.
+     - every tail row, on the extracted notch.
+   * - F5
+     - A 192 um rppd pull-up drawn in segments is a distributed RC on its switch drain and cost about 1.8 dB of drawn notch depth.
+     - blocks notch_depth
+     - The pull-ups are 36.8 um of rhigh.
+     - trim on the extracted notch, and the notch configuration's row.
+   * - F6
+     - With extracted leaves, the power-down operating point at ss_cold did not converge within ngspice's default iterations.
+     - blocks wakeup
+     - Every configuration sets itl1 and itl6 to 1000; a point that still fails voids the run.
+     - wakeup at ss_cold.
+   * - F7
+     - Extracted RF devices are simulated finger by finger, with more gate capacitance, which cost the gain stage about 0.9 dB of S21.
+     - costs margin
+     - None; the rows are judged on the extracted netlists.
+     - sparam at every corner.
 
 Moving the trap to node B would ease noise, but the specification places it at the inter-stage node, so the noise is met there instead.

@@ -2,7 +2,6 @@
 
 * Models of the surroundings
 .include design/coil.spice
-.include design/wire_loads.spice
 
 * Supply with the IP's decoupling
 Vsup sup 0 {vdd}
@@ -29,7 +28,6 @@ Rtrim2 trim2drive trim2 1k
 Rtrim1 trim1drive trim1 1k
 Rtrim0 trim0drive trim0 1k
 Xdut a t trim2 trim1 trim0 eni vdd 0 notch
-Xwires a t eni vdd 0 wires_notch
 
 * Passive reference: the same trap with the enhancement off, on its own supply
 Vsupp vddp 0 {vdd}
@@ -39,7 +37,6 @@ Rap ap aground 2k
 Iacp 0 ap dc 0 ac 1
 Xlfp ap tp coil l=14n f0=5.5g q=10
 Xpassive ap tp trim2 trim1 trim0 0 vddp 0 notch
-Xwiresp ap tp 0 vddp 0 wires_notch
 
 * Tail current across the sense resistor, scaled by a bench copy fed 100 uA
 Isense_replica 0 sense_replica 100u
