@@ -2,7 +2,7 @@
 
 import pya
 
-from common import Leaf
+from common import CONTACT, PAD, SPACING, WIRE, Drawing, Leaf, contacts
 
 # Device sizes, as in the schematic (um)
 LOGIC_LENGTH = 0.13
@@ -45,13 +45,10 @@ CD_SIDE = 20.0
 CC2_SIDE = 6.0
 
 # Drawing rules (um)
-PAD = 0.29              # metal square around one via cut
-WIRE = 0.2              # Metal2 and Metal4 wire
 TRACK = 0.3             # channel track on Metal3
 TRACK_PITCH = 0.6
 GATE_GAP = 0.22         # gate contact bar off the diffusion
 GATE_BAR = 0.36
-CONTACT = 0.16
 ROW_GAP = 0.6           # diffusion gap between devices in a row
 CHANNEL_GAP = 0.5       # gate bar to the nearest track
 SEGMENT_PITCH = 1.4     # rppd segments
@@ -59,73 +56,6 @@ MIM_MARGIN = 0.6        # Metal5 around a MIM
 TOP_WIDTH = 1.64        # TopMetal1 strap to a MIM's top plate
 TOP_VIA = 0.42          # TopVia1 side, space and TopMetal1 enclosure
 LANE_PITCH = 0.6
-SPACING = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21}
-
-
-class Drawing:
-    """The leaf with the net of every drawn metal shape, checked for shorts and spacing at the end."""
-
-    def __init__(self, name):
-        self.leaf = Leaf(name)
-        self.shapes = {layer: [] for layer in SPACING}
-
-    def rect(self, layer, x1, y1, x2, y2, net=None):
-        box = (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.leaf.box(layer, *box)
-        if layer in self.shapes and net is not None:
-            self.shapes[layer].append((box, net))
-
-    def note(self, layer, box, net):
-        """Record a shape that a PCell drew."""
-        self.shapes[layer].append((box, net))
-
-    def via(self, lower, upper, x1, y1, x2, y2, net):
-        self.leaf.via(lower, upper, x1, y1, x2, y2)
-        layers = list(SPACING)
-        for layer in layers[layers.index(lower):layers.index(upper) + 1]:
-            self.shapes[layer].append(((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)), net))
-
-    def stack(self, lower, upper, x, y, net, width=PAD, height=0.5):
-        """Via cuts from lower to upper metal at one point."""
-        self.via(lower, upper, x - width / 2, y - height / 2, x + width / 2, y + height / 2, net)
-
-    def vertical(self, layer, x, y1, y2, net, width=WIRE):
-        self.rect(layer, x - width / 2, y1, x + width / 2, y2, net)
-
-    def horizontal(self, layer, y, x1, x2, net, width=WIRE):
-        self.rect(layer, x1, y - width / 2, x2, y + width / 2, net)
-
-    def check(self):
-        """Count metal shapes of different nets that touch or sit closer than the spacing rule."""
-        problems = 0
-        for layer, shapes in self.shapes.items():
-            space = SPACING[layer] - 1e-6
-            ordered = sorted(shapes, key=lambda item: item[0][0])
-            for index, (a, net_a) in enumerate(ordered):
-                for b, net_b in ordered[index + 1:]:
-                    if b[0] - a[2] >= space:
-                        break
-                    if net_a == net_b:
-                        continue
-                    dy = max(a[1] - b[3], b[1] - a[3])
-                    dx = max(a[0] - b[2], b[0] - a[2])
-                    if max(dx, dy) < space:
-                        problems += 1
-                        if problems <= 20:
-                            print(f"layout: bias: {layer} {net_a} {a} too close to {net_b} {b}")
-        print(f"layout: bias: {problems} spacing conflicts between nets")
-        return problems
-
-
-def contacts(leaf, x1, y1, x2, y2):
-    """A row of contacts along the middle of a poly bar."""
-    middle = (y1 + y2) / 2
-    count = max(1, int((x2 - x1 - 0.14 + 0.18) // (CONTACT + 0.18)))
-    span = count * CONTACT + (count - 1) * 0.18
-    x = (x1 + x2 - span) / 2
-    for _ in range(count):
-        leaf.box("Cont", x, middle - CONTACT / 2, x + CONTACT, middle + CONTACT / 2)
-        x += CONTACT + 0.18
 
 
 class Mos:

@@ -17,6 +17,11 @@ VIA_SPACE = {"Via1": 0.22, "Via2": 0.22, "Via3": 0.22, "Via4": 0.22}
 VIA_ARRAY_SPACE = 0.29
 VIA_ENCLOSURE = 0.05
 DBU = 0.001
+# contact side, metal square around one via cut, wire width and spacing of each metal, in um
+CONTACT = 0.16
+PAD = 0.29
+WIRE = 0.2
+SPACING = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21}
 
 
 def um(value):
@@ -122,3 +127,71 @@ def tie_ring(leaf, x1, y1, x2, y2, width=1.0):
     leaf.box("Metal1", x1 + inner, y2 - width + inner, x2 - inner, y2 - inner)
     leaf.box("Metal1", x1 + inner, y1 + inner, x1 + width - inner, y2 - inner)
     leaf.box("Metal1", x2 - width + inner, y1 + inner, x2 - inner, y2 - inner)
+
+
+class Drawing:
+    """A leaf with the net of every drawn metal shape, checked for shorts and spacing at the end."""
+
+    def __init__(self, name):
+        self.leaf = Leaf(name)
+        self.shapes = {layer: [] for layer in SPACING}
+
+    def rect(self, layer, x1, y1, x2, y2, net=None):
+        box = (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.leaf.box(layer, *box)
+        if layer in self.shapes and net is not None:
+            self.shapes[layer].append((box, net))
+
+    def note(self, layer, box, net):
+        """Record a shape that a PCell drew."""
+        self.shapes[layer].append((box, net))
+
+    def via(self, lower, upper, x1, y1, x2, y2, net):
+        self.leaf.via(lower, upper, x1, y1, x2, y2)
+        layers = list(SPACING)
+        for layer in layers[layers.index(lower):layers.index(upper) + 1]:
+            self.shapes[layer].append(((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)), net))
+
+    def stack(self, lower, upper, x, y, net, width=PAD, height=0.5):
+        """Via cuts from lower to upper metal at one point."""
+        self.via(lower, upper, x - width / 2, y - height / 2, x + width / 2, y + height / 2, net)
+
+    def vertical(self, layer, x, y1, y2, net, width=WIRE):
+        self.rect(layer, x - width / 2, y1, x + width / 2, y2, net)
+
+    def horizontal(self, layer, y, x1, x2, net, width=WIRE):
+        self.rect(layer, x1, y - width / 2, x2, y + width / 2, net)
+
+    def check(self, strict=False):
+        """Count metal shapes of different nets that touch or sit closer than the spacing rule."""
+        problems = 0
+        for layer, shapes in self.shapes.items():
+            space = SPACING[layer] - 1e-6
+            ordered = sorted(shapes, key=lambda item: item[0][0])
+            for index, (a, net_a) in enumerate(ordered):
+                for b, net_b in ordered[index + 1:]:
+                    if b[0] - a[2] >= space:
+                        break
+                    if net_a == net_b:
+                        continue
+                    dy = max(a[1] - b[3], b[1] - a[3])
+                    dx = max(a[0] - b[2], b[0] - a[2])
+                    if max(dx, dy) < space:
+                        problems += 1
+                        if problems <= 20:
+                            print(f"layout: {self.leaf.name}: {layer} {net_a} {a} too close to {net_b} {b}")
+        print(f"layout: {self.leaf.name}: {problems} spacing conflicts between nets")
+        if strict and problems:
+            raise RuntimeError(f"layout: {self.leaf.name}: two nets closer than the spacing rules")
+        return problems
+
+
+def contacts(leaf, x1, y1, x2, y2):
+    """A row of contacts along the middle of a poly bar."""
+    middle = (y1 + y2) / 2
+    count = max(1, int((x2 - x1 - 0.14 + 0.18) // (CONTACT + 0.18)))
+    span = count * CONTACT + (count - 1) * 0.18
+    x = (x1 + x2 - span) / 2
+    for _ in range(count):
+        leaf.box("Cont", x, middle - CONTACT / 2, x + CONTACT, middle + CONTACT / 2)
+        x += CONTACT + 0.18

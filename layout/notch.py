@@ -1,10 +1,8 @@
 """Notch: trim bank, cross-coupled pair, code-following tail and constant-gm loop"""
 
-from itertools import combinations
-
 import pya
 
-from common import LAYERS, Leaf, um
+from common import CONTACT, LAYERS, PAD, SPACING, WIRE, Drawing, Leaf, contacts, um
 
 # Device sizes, as in the schematic (um)
 LOGIC_LENGTH = 0.13
@@ -46,66 +44,14 @@ START_PULL_UP_WIDTH = 0.3           # MSU1
 START_PULL_UP_LENGTH = 5.0
 
 # Drawing rules (um)
-PAD = 0.29              # metal square around one via cut
-WIRE = 0.2              # Metal2 to Metal4 wire
 TRACK = 0.3             # channel track on Metal3
 TRACK_PITCH = 0.6
 GATE_GAP = 0.22         # gate contact bar off the diffusion
 GATE_BAR = 0.36
-CONTACT = 0.16
 ROW_GAP = 0.6           # diffusion gap between devices in a row
 RESISTOR_GAP = 0.5      # poly resistor body to another device's diffusion
 MIM_GAP = 1.9           # between MIM units on different bottom plates, which then stand 0.7 apart
 UNIT_GAP = 0.6          # between MIM units on one bottom plate
-SPACING = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21}
-
-
-class Drawing:
-    """The leaf with the net of every drawn metal shape, checked for shorts at the end."""
-
-    def __init__(self, name):
-        self.leaf = Leaf(name)
-        self.shapes = {layer: [] for layer in SPACING}
-
-    def rect(self, layer, x1, y1, x2, y2, net=None):
-        box = (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.leaf.box(layer, *box)
-        if layer in self.shapes and net is not None:
-            self.shapes[layer].append((box, net))
-
-    def via(self, lower, upper, x1, y1, x2, y2, net):
-        self.leaf.via(lower, upper, x1, y1, x2, y2)
-        start, stop = list(SPACING).index(lower), list(SPACING).index(upper)
-        for layer in list(SPACING)[start:stop + 1]:
-            self.shapes[layer].append(((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)), net))
-
-    def stack(self, lower, upper, x, y, net, width=PAD, height=0.5):
-        """Via cuts from lower to upper metal at one point, pads large enough for the area rule."""
-        self.via(lower, upper, x - width / 2, y - height / 2, x + width / 2, y + height / 2, net)
-
-    def vertical(self, layer, x, y1, y2, net, width=WIRE):
-        self.rect(layer, x - width / 2, y1, x + width / 2, y2, net)
-
-    def horizontal(self, layer, y, x1, x2, net, width=WIRE):
-        self.rect(layer, x1, y - width / 2, x2, y + width / 2, net)
-
-    def check(self):
-        """Report metal shapes of different nets closer than the spacing rule."""
-        problems = 0
-        for layer, shapes in self.shapes.items():
-            space = SPACING[layer]
-            for (a, net_a), (b, net_b) in combinations(shapes, 2):
-                if net_a == net_b:
-                    continue
-                dx = max(a[0] - b[2], b[0] - a[2])
-                dy = max(a[1] - b[3], b[1] - a[3])
-                if max(dx, dy) < space - 1e-6:
-                    problems += 1
-                    if problems <= 20:
-                        print(f"layout: notch: {layer} {net_a} {a} too close to {net_b} {b}")
-        if problems:
-            raise RuntimeError(f"layout: notch: {problems} spacing conflicts between nets")
-        print("layout: notch: no two nets closer than the spacing rules")
 
 
 class Mos:
@@ -165,17 +111,6 @@ class Mos:
         self.drawing.rect("Metal1", x1, y1, x2, y2, net)
         self.drawing.rect("Metal1", self.strips[strip] - 0.08, min(edge, y1), self.strips[strip] + 0.08,
                           max(edge, y2), net)
-
-
-def contacts(leaf, x1, y1, x2, y2):
-    """A row of contacts along the middle of a poly bar."""
-    middle = (y1 + y2) / 2
-    count = max(1, int((x2 - x1 - 0.14 + 0.18) // (CONTACT + 0.18)))
-    span = count * CONTACT + (count - 1) * 0.18
-    x = (x1 + x2 - span) / 2
-    for _ in range(count):
-        leaf.box("Cont", x, middle - CONTACT / 2, x + CONTACT, middle + CONTACT / 2)
-        x += CONTACT + 0.18
 
 
 class Channel:
@@ -1042,5 +977,5 @@ def draw():
         for channel in block.values():
             if isinstance(channel, Channel):
                 channel.draw()
-    drawing.check()
+    drawing.check(strict=True)
     return drawing.leaf
