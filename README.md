@@ -27,7 +27,8 @@ Baltrin is a 3.1 to 4.8 GHz low-noise amplifier for the receiver of a duty-cycle
 | buffer | design/buffer.sch | source follower M4 with its sink and footer |
 | top level | design/baltrin.spice | leaves, coils, coupling and decoupling capacitors, bias resistors |
 | coil model | design/coil.spice | L with a series and a parallel resistor, Q of 10 at its design frequency |
-| wire loads | design/wire_loads.spice | estimated wire capacitance of each leaf |
+| wire loads | design/wire_loads.spice | estimated capacitance of the top-level wires between the leaves |
+| layouts | layout/LEAF.py, layout/draw.py | each leaf drawn with the kit's PCells, written to build/layout/LEAF.gds |
 
 ## Ports
 
@@ -67,17 +68,29 @@ Every figure below comes from the schematic with estimated wire loads, from `sig
 
 The loop figure's worst corner comes from the CI run's table, which holds it at every corner. The noise figure at ff_hot misses the specification and stands on the pending list, as do the model rows, the drawn core and the planted faults. Everything still open is in signoff/pending, which CI prints.
 
+## Layout
+
+Each leaf is drawn by its own module under layout/, run through layout/draw.py in KLayout with the kit's SG13_dev PCells, and has its own configuration, signoff/LEAF.toml, which passes DRC and LVS in signoff and judges one row on the whole LNA with that leaf extracted (capacitance only) and the other leaves from their schematics. signoff/baltrin.toml lists every leaf with its layout, so every row there is judged on the extracted core. The coils stay lumped in the top level, and the top-level wires between the leaves stay estimated loads.
+
+| Leaf | Size | Drawn matching | Picture |
+|---|---|---|---|
+| input_stage | 25 x 7 um | 40 fingers of 4 um in one row, tie ring | doc/layout_input_stage.png |
+| gain_stage | 25 x 13 um | cascode M3 stacked on M2 strip for strip, tie ring | doc/layout_gain_stage.png |
+| buffer | 27 x 21 um | M6, M5 and M4 stacked on one finger pitch, OUT between them | doc/layout_buffer.png |
+| notch | 79 x 74 um | pair A S T S A with dummies, tail units in a common centroid, MN1 among MN2A to MN2D, interleaved PMOS mirror | doc/layout_notch.png |
+| bias | 72 x 69 um | interleaved mirror and precharge PMOS rows, each clamp beside its replica | doc/layout_bias.png |
+
 ## Set-up
 
-You need the IHP SG13G2 kit under PDK_ROOT, xschem, ngspice with OSDI support, and `signoff`, the project's sign-off tool. Python packages are in requirements.txt.
+You need the IHP SG13G2 kit under PDK_ROOT, xschem, KLayout, Magic, Netgen, ngspice with OSDI support, and `signoff`, the project's sign-off tool. Python packages are in requirements.txt.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaves with xschem and runs every bench at the typical corner, printing the results table |
-| `make test` | runs the Python tests, then `signoff run signoff/baltrin.toml`, and prints signoff/pending |
+| `make` | netlists and draws the leaves, then runs every bench at the typical corner |
+| `make test` | runs the Python tests, then `signoff run` on signoff/baltrin.toml and each leaf's configuration, and prints signoff/pending |
+| `make crossings` | runs each leaf's shortest bench at the crossings outside CI and writes doc/crossings.md |
+| `make pictures` | writes the layout pictures in doc/ |
 
 The last line of `signoff run` decides. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
 CI runs `.ci/run`, which installs the Python packages and runs `make test`.
-
-The whole CI run on a fresh clone with an empty HOME took 6 min 38 s on 8 cores (50 CPU minutes) and ended SIGNOFF OPEN, with the noise figure at ff_hot and the model row open.

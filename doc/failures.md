@@ -50,8 +50,26 @@ The noise figure peaked at 4.8 GHz, 5.83 dB at ff_hot on the schematic. The nois
 - Attempt 2: 18 tail units at code 0 in place of 16, for more enhancement. The depth at ss_hot rose by only 0.2 dB and the noise figure there rose to 5.53 dB, so the change was taken back.
 - Attempt 3: a rppd degeneration resistor under each tail unit (2 kohm for the 16-unit group, scaled for the rest), with L = 1 um for headroom. The tail's share of the output noise did not move: at 4.8 GHz the tail's gate-source capacitance bypasses the resistor. Taken back.
 
-The 5.5 dB limit is met on the schematic at every corner, but the 5.2 dB design target is reached only at tt.
+The 5.5 dB limit was then met on the schematic at every corner, but the 5.2 dB design target only at tt. With every leaf extracted the figure is 5.76 dB at ff_hot and 5.54 dB at ss_hot (4.88 dB at tt), so the row stands on the pending list.
+
+Two findings for the next attempt. The band-edge figure moves about 0.5 dB per trim code at ff_hot, because it depends on how far below 5.5 GHz the trimmed notch lands; the bank's step is now near 90 MHz, which the corner spread needs. A longer trap coil lowers the pair's gm and its noise for the same enhancement: with Lf at 17 nH, the bank and R_q scaled with it and the notch near 5.5 GHz, the schematic gave 4.55 dB at tt against 5.0 dB, at a cost of about 1.5 dB of notch depth and with the function row at 20.7 dB at ss_hot (`signoff sim` noise, trim and function on a copy of the project).
 
 ## Gain step at the end of the precharge window
 
 The 4 GHz gain rose by 0.7 dB about 35 ns after the enable edge at tt. The precharge clamp of G2 (MC2 through MS2) is a diode on the gain stage's input while the window is open, and it loaded the signal at G2. MC2's gate now takes G2 through a 10 kohm and 54 fF low-pass (RC2, CC2), so the clamp still holds the DC level but no longer loads the 4 GHz signal. The largest change between consecutive 2 ns windows after wake-up fell from 0.7 dB to 0.13 dB (tt, `signoff sim` wakeup, figure gain_step_db).
+
+## Notch depth lost in the drawn notch
+
+The first drawn notch gave 18 to 19 dB of depth at tt and ss, about 4 dB under the schematic. Each 192 um rppd pull-up, drawn in segments, loaded its switch drain as a distributed RC (about 1.8 dB), and wiring on the common source S and the code-switch nodes cost about 0.1 to 0.2 dB per fF (about 2.5 dB). The pull-ups are now 36.8 um of rhigh beside their switches, S is 6 fF and the code-switch nodes under 3 fF. The extracted depth is 22.7 dB at ss_hot, 22.4 dB over mismatch (`signoff sim` trim).
+
+## Trim range after extraction
+
+The extracted input stage, gain stage and notch lowered the notch by one to two codes, so the slow corners trimmed to code 0 and the fast ones to code 7. With the finer bank first tried (a step near 70 MHz), the range no longer spanned the corners. The bank units are now at 0.8 of their first area (a step near 90 MHz) and CF is 19.4 fF, set on the extracted leaf: the codes are 2 at ss, 4 at tt and 6 at ff.
+
+## Tail current through the sense resistor
+
+The sense resistor and the extracted tail wiring lowered the tail current by 10 to 17% against the design values, which came from the schematic block bench. The design values at code 0 now come from the trim bench on the extracted leaves.
+
+## Power-down operating point at ss_cold
+
+With extracted leaves, the operating point of the disabled LNA at ss_cold did not converge within ngspice's default iterations, and the wakeup bench failed there. Every configuration now allows 1000 DC and source-stepping iterations (itl1, itl6).
