@@ -120,7 +120,7 @@ Each finding below came from reading the plan before any circuit existed. The fi
    * - F6
      - With extracted leaves, the power-down operating point at ss_cold did not converge within ngspice's default iterations.
      - blocks wakeup
-     - Every configuration sets itl1 and itl6 to 1000; a point that still fails voids the run.
+     - Every configuration sets itl1 and itl6 to 1000 and a 1e12 ohm rshunt; a point that still fails voids the run.
      - wakeup at ss_cold.
    * - F7
      - Extracted RF devices are simulated finger by finger, with more gate capacitance, which cost the gain stage about 0.9 dB of S21.

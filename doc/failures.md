@@ -72,4 +72,4 @@ The sense resistor and the extracted tail wiring lowered the tail current by 10 
 
 ## Power-down operating point at ss_cold
 
-With extracted leaves, the operating point of the disabled LNA at ss_cold did not converge within ngspice's default iterations, and the wakeup bench failed there. Every configuration now allows 1000 DC and source-stepping iterations (itl1, itl6).
+With extracted leaves, the operating point of the disabled LNA at ss_cold did not converge within ngspice's default iterations, and the wakeup bench failed there. Every configuration now allows 1000 DC and source-stepping iterations (itl1, itl6). At the ss, -40 C, 1.32 V crossing that was not enough either, so every configuration also puts a 1e12 ohm shunt at every node (rshunt), which adds about 1 pA per volt a node.
