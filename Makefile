@@ -58,9 +58,13 @@ crossing-%:
 	@for corner in $(CROSSING_CORNERS); do echo "running $* at $$corner"; \
 	  signoff sim benches/crossings/crossings.toml $* --corner $$corner --samples 0; done | tee build/crossings/$*.log
 
+# signoff sim prints a cut-short line, so each run's own log is kept for the report.
 coil-%:
+	@mkdir -p build/crossings/runs
 	@for corner in $(COIL_CORNERS); do echo "running $* at $$corner with aluminium coils"; \
-	  signoff sim benches/crossings/coil.toml $* --corner $$corner --samples 0; done | tee build/crossings/coil_$*.log
+	  signoff sim benches/crossings/coil.toml $* --corner $$corner --samples 0; \
+	  cp build/signoff/coil.sim.$*/spec/$*/$$corner/run.log build/crossings/runs/$*_$$corner.log 2>/dev/null; \
+	  done | tee build/crossings/coil_$*.log
 
 test: netlists layout pytest signoff
 

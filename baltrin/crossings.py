@@ -8,8 +8,12 @@ from pathlib import Path
 from baltrin.measure import MeasurementError
 
 LIMITS = Path("signoff/baltrin.limits.toml")
-# the line that signoff sim prints for one run: "BENCH CORNER: name=value, name=value"
-RUN_LINE = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)$")
+# the line that signoff sim prints for one run: "BENCH CORNER: name=value, name=value", cut short with "and N more"
+RUN_LINE = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)(?: and \d+ more)?$")
+# a figure that a deck prints more than once is shown as its range, low..high
+RANGE = re.compile(r"^\S+\.\.\S+$")
+# a figure line of ngspice's own log: "name = value"
+LOG_FIGURE = re.compile(r"^(\w+) = (\S+)$")
 # a failed run: "BENCH CORNER: ngspice: ..." or any other message
 FAILED_LINE = re.compile(r"^(\w+) (\w+): (?!\w+=)(.+)$")
 
@@ -36,6 +40,8 @@ def parse_runs(text):
             figures = {}
             for pair in pairs.split(", "):
                 name, value = pair.split("=", 1)
+                if RANGE.match(value):
+                    continue
                 try:
                     figures[name] = float(value)
                 except ValueError:
@@ -45,7 +51,22 @@ def parse_runs(text):
         failed = FAILED_LINE.match(line)
         if failed and failed.group(2) in CROSSINGS:
             runs[(failed.group(1), failed.group(2))] = failed.group(3)
+        elif re.match(r"^\w+ (\w+): ", line) and line.split()[1].rstrip(":") in CROSSINGS:
+            raise MeasurementError(f"unread run line: {line!r}")
     return runs
+
+
+def log_figures(text):
+    """Figures printed as "name = value" in one run's ngspice log."""
+    figures = {}
+    for line in text.splitlines():
+        found = LOG_FIGURE.match(line.strip())
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                raise MeasurementError(f"unreadable figure in {line!r}")
+    return figures
 
 
 def limits_by_figure(limits_text):
@@ -71,7 +92,7 @@ def verdict(value, low, high):
     return "met"
 
 
-def table(runs, bounds):
+def table(runs, bounds, logs=None):
     """Markdown rows: crossing, bench, figure, value, limit, verdict."""
     rows = []
     for (bench, corner), figures in sorted(runs.items(), key=lambda item: (list(CROSSINGS).index(item[0][1])
@@ -89,7 +110,8 @@ def table(runs, bounds):
             rows.append(f"| {corner} | {bench} | {name} | {value:.4g} | {limit} | {verdict(value, low, high)} |")
         if bench == "notch_block" and isinstance(runs.get(("trim", corner)), dict):
             code = int(runs[("trim", corner)]["trim_code"])
-            k = figures.get(f"k_est_c{code}")
+            # signoff sim cuts the line short, so k comes from the run's own log where it was kept
+            k = figures.get(f"k_est_c{code}", (logs or {}).get(corner, {}).get(f"k_est_c{code}"))
             if k is None:
                 raise MeasurementError(f"notch_block at {corner} gives no k at code {code}")
             rows.append(f"| {corner} | notch_block | k at trimmed code {code} | {k:.4g} | | reported |")
@@ -128,7 +150,10 @@ def main(arguments):
         runs = parse_runs(text)
         if not runs:
             raise MeasurementError("no run lines in the logs")
-        rows = table(runs, limits_by_figure(LIMITS.read_text()))
+        logs = {path.stem.split("_", 2)[2]: log_figures(path.read_text())
+                for path in sorted(Path("build/crossings/runs").glob("notch_block_*.log"))} \
+            if Path("build/crossings/runs").is_dir() else {}
+        rows = table(runs, limits_by_figure(LIMITS.read_text()), logs)
     except (MeasurementError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -67,3 +67,21 @@ def test_k_at_the_trimmed_code():
     del runs[("notch_block", "ss_hot")]["k_est_c2"]
     with pytest.raises(MeasurementError):
         crossings.table(runs, {})
+
+
+def test_parse_runs_reads_a_cut_short_line_and_skips_ranges():
+    text = "notch_block ss_hot: tail_ua_c0=71.5, peak=51.1..53.4, k_est_c0=0.34 and 17 more\n"
+    assert crossings.parse_runs(text) == {("notch_block", "ss_hot"): {"tail_ua_c0": 71.5, "k_est_c0": 0.34}}
+
+
+def test_parse_runs_refuses_an_unread_line_of_a_crossing():
+    with pytest.raises(MeasurementError):
+        crossings.parse_runs("sparam ff_hot_low: s21_min_db=12, oops\n")
+
+
+def test_k_from_the_run_log_when_the_line_was_cut():
+    runs = {("trim", "ff_cold"): {"trim_code": 6.0}, ("notch_block", "ff_cold"): {"k_est_c0": 0.8}}
+    logs = {"ff_cold": crossings.log_figures("k_est_c5 = 0.81\nk_est_c6 = 0.83\nnoise here\n")}
+    assert crossings.table(runs, {}, logs) == ["| ff_cold | notch_block | k at trimmed code 6 | 0.83 | | reported |"]
+    with pytest.raises(MeasurementError):
+        crossings.log_figures("k_est_c6 = abc\n")
