@@ -20,8 +20,8 @@ Each finding below came from reading the plan before any circuit existed. The fi
    * - R2
      - The noise budget left out node A's load noise and the trap's coil and pair noise, which reach node A amplified at 4.8 GHz, so NF reaches 6 to 7.7 dB.
      - blocks noise_figure
-     - Node A is unloaded and M1 is wide enough for gm1 Rs near 1.8. The term-by-term budget belongs to the model, which is not built.
-     - noise at every corner. The miss at ff_hot is pending.
+     - Node A is unloaded and M1 is wide enough for gm1 Rs near 1.8. The term-by-term budget at the band edge is in Noise budget, Band edge; see F1 and F2.
+     - noise and noise_budget at every corner. The misses at ff_hot and ss_hot are pending.
    * - R3
      - ngspice holds the source resistor at the circuit temperature, so NF against 290 K reads up to 0.7 dB wrong away from 27 C.
      - can hide a miss
