@@ -2,7 +2,8 @@
 
 import pya
 
-from common import CONTACT, PAD, SPACING, WIRE, Drawing, Leaf, contacts
+from common import (CONTACT, GATE_BAR, GATE_GAP, PAD, ROW_GAP, SPACING, TRACK, TRACK_PITCH, WIRE, Drawing, Leaf,
+                    contacts)
 
 # Device sizes, as in the schematic (um)
 LOGIC_LENGTH = 0.13
@@ -45,11 +46,6 @@ CD_SIDE = 20.0
 CC2_SIDE = 6.0
 
 # Drawing rules (um)
-TRACK = 0.3             # channel track on Metal3
-TRACK_PITCH = 0.6
-GATE_GAP = 0.22         # gate contact bar off the diffusion
-GATE_BAR = 0.36
-ROW_GAP = 0.6           # diffusion gap between devices in a row
 CHANNEL_GAP = 0.5       # gate bar to the nearest track
 SEGMENT_PITCH = 1.4     # rppd segments
 MIM_MARGIN = 0.6        # Metal5 around a MIM

@@ -21,6 +21,12 @@ DBU = 0.001
 CONTACT = 0.16
 PAD = 0.29
 WIRE = 0.2
+# channel track on Metal3 and its pitch, gate contact bar and its gap off the diffusion, diffusion gap in a row
+TRACK = 0.3
+TRACK_PITCH = 0.6
+GATE_GAP = 0.22
+GATE_BAR = 0.36
+ROW_GAP = 0.6
 SPACING = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21}
 
 

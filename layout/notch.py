@@ -2,7 +2,8 @@
 
 import pya
 
-from common import CONTACT, LAYERS, PAD, SPACING, WIRE, Drawing, Leaf, contacts, um
+from common import (CONTACT, GATE_BAR, GATE_GAP, LAYERS, PAD, ROW_GAP, SPACING, TRACK, TRACK_PITCH, WIRE, Drawing,
+                    Leaf, contacts, um)
 
 # Device sizes, as in the schematic (um)
 LOGIC_LENGTH = 0.13
@@ -44,11 +45,6 @@ START_PULL_UP_WIDTH = 0.3           # MSU1
 START_PULL_UP_LENGTH = 5.0
 
 # Drawing rules (um)
-TRACK = 0.3             # channel track on Metal3
-TRACK_PITCH = 0.6
-GATE_GAP = 0.22         # gate contact bar off the diffusion
-GATE_BAR = 0.36
-ROW_GAP = 0.6           # diffusion gap between devices in a row
 RESISTOR_GAP = 0.5      # poly resistor body to another device's diffusion
 MIM_GAP = 1.9           # between MIM units on different bottom plates, which then stand 0.7 apart
 UNIT_GAP = 0.6          # between MIM units on one bottom plate
