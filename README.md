@@ -47,26 +47,28 @@ Step the code from 0 to 7 with a 5.5 GHz tone at RFIN and keep the code with the
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from `signoff sim signoff/baltrin.toml BENCH --corner CORNER` runs of the named bench. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot. Mismatch figures are the worst of 10 fixed-seed samples.
+Every figure below comes from the CI run's table (`make test` on a fresh clone, signoff/baltrin.toml), with all five leaves drawn and extracted for capacitance, the coils lumped and the top-level wires estimated. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot; mismatch figures are the worst of 10 fixed-seed samples. The margin is the worst figure's distance from the limit.
 
-| Row | Limit | tt | Worst corner | Bench |
-|---|---|---|---|---|
-| S21, lowest in band | at least 10 dB | 18.7 dB | 16.4 dB (ss_hot) | sparam |
-| S11, highest in band | at most -7 dB | -11.0 dB | -9.8 dB (ff_cold) | sparam |
-| Noise figure, highest in band | at most 5.5 dB | 5.06 dB | 5.83 dB (ff_hot), unmet | noise |
-| Notch centre after trim | 5.3 to 5.7 GHz | 5.461 GHz | 5.453 to 5.535 GHz | trim |
-| Notch depth after trim | at least 20 dB | 23.3 dB | 21.1 dB (ss_hot), 20.7 dB with mismatch | trim |
-| Signal-to-interferer improvement | at least 20 dB | 22.4 dB | 20.8 dB (ss_hot) | function |
-| Wake-up | at most 200 ns | 22 ns | 29 ns (ff_hot) | wakeup |
-| Active power | at most 14 mW | 11.4 mW | | power |
-| Power-down current at ff_hot | at most 5 uA | | 0.88 uA | powerdown |
-| Rollett K, lowest over codes | above 1 | 6.0 | 4.7 (ff_cold), 3.1 with mismatch | stability |
-| Kick residual | at most -40 dB | -141.6 dB | -136.5 dB (ss_cold) | kick |
-| Start-up tail ratio | 0.9 to 1.1 | 1.00 | 1.00 | startup |
-| Loop step ripple | at most -40 dB | -72.4 dB | -63.4 dB (ss_hot) | loop |
-| IIP3 at 4 GHz, stretch | at least -12 dBm | -23.7 dBm, unmet | | iip3 |
+| Row | Limit | tt | Worst | Margin | Bench |
+|---|---|---|---|---|---|
+| S21, lowest in band | at least 10 dB | 15.9 dB | 14.1 dB (ss_hot) | 4.1 dB | sparam |
+| S11, highest in band | at most -7 dB | -12.0 dB | -10.6 dB (ff_cold) | 3.6 dB | sparam |
+| Noise figure, highest in band | at most 5.5 dB | 4.88 dB | 5.76 dB (ff_hot), 5.54 dB (ss_hot) | unmet, -0.26 dB | noise |
+| Notch centre after trim | 5.3 to 5.7 GHz | 5.551 GHz | 5.506 to 5.572 GHz | 128 MHz | trim |
+| Notch depth after trim | at least 20 dB | 23.5 dB | 22.7 dB (ss_hot), 22.4 dB with mismatch | 2.4 dB | trim |
+| Signal-to-interferer improvement | at least 20 dB | 22.0 dB | 21.1 dB (ss_hot) | 1.1 dB | function |
+| Wake-up | at most 200 ns | 19 ns | 64 ns (ss_cold) | 136 ns | wakeup |
+| Active power | at most 14 mW | 11.4 mW | | 2.6 mW | power |
+| Power-down current at ff_hot | at most 5 uA | | 0.87 uA | 4.1 uA | powerdown |
+| Rollett K, lowest over codes | at least 1 | 5.57 | 3.68 (ff_cold), 2.07 with mismatch | 1.07 | stability |
+| Kick residual | at most -40 dB | -139.9 dB | -135.2 dB (ss_cold) | 95 dB | kick |
+| Start-up tail ratio | 0.9 to 1.1 | 1.000 | 0.9997 (ss_hot) | 0.10 | startup |
+| Loop step ripple | at most -40 dB | -57.0 dB | -48.5 dB (ss_hot) | 8.5 dB | loop |
+| IIP3 at 4 GHz, stretch | at least -12 dBm | -22.3 dBm | | unmet | iip3 |
 
-The loop figure's worst corner comes from the CI run's table, which holds it at every corner. The noise figure at ff_hot misses the specification and stands on the pending list, as do the model rows, the drawn core and the planted faults. Everything still open is in signoff/pending, which CI prints.
+Each leaf's own configuration also passed DRC, LVS and its row in the same run; input_stage's planted layout fault, an M1 source strip left off the RFIN bus, was caught by LVS.
+
+The design targets that were set for margin after drawing are a noise figure of at most 5.2 dB and a notch depth and signal-to-interferer improvement of at least 22 dB at every corner and sample. The depth target is reached; the noise-figure target only at tt, ss_cold and ff_cold; the improvement target only at tt, ff_cold and ff_hot. The noise figure at ff_hot and ss_hot misses the specification and stands on the pending list with its three recorded attempts (Design failures, Noise figure at the band edge), as do the model row, the datasheet and the two planted circuit faults. Everything still open is in signoff/pending, which CI prints. The crossings outside CI are in Crossings, and the band-edge noise sources in Noise budget.
 
 ## Layout
 
@@ -94,3 +96,5 @@ You need the IHP SG13G2 kit under PDK_ROOT, xschem, KLayout, Magic, Netgen, ngsp
 The last line of `signoff run` decides. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
 CI runs `.ci/run`, which installs the Python packages and runs `make test`.
+
+The whole CI run on a fresh clone with an empty HOME took 23 min on 8 cores and ended with exit 0: SIGNOFF OPEN for signoff/baltrin.toml, with the noise figure and the model row open, and SIGNOFF PASS for each leaf's configuration.
