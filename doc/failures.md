@@ -73,3 +73,12 @@ The sense resistor and the extracted tail wiring lowered the tail current by 10 
 ## Power-down operating point at ss_cold
 
 With extracted leaves, the operating point of the disabled LNA at ss_cold did not converge within ngspice's default iterations, and the wakeup bench failed there. Every configuration now allows 1000 DC and source-stepping iterations (itl1, itl6). At the ss, -40 C, 1.32 V crossing that was not enough either, so every configuration also puts a 1e12 ohm shunt at every node (rshunt), which adds about 1 pA per volt a node.
+
+## Model gain above the transistors
+
+The first model cascaded the blocks as two-ports with the supply as an ideal ground, and read 1.34 dB above the transistors at 4 GHz at tt (25.65 against 24.31 dB, `signoff sim` model). Two causes were found by comparing node voltages of the model with an AC run of the whole LNA.
+
+- The block benches held each port's DC level through ideal chokes, so M1's source sat at 0 V and it drew 4.4 mA, against 3.3 mA in the LNA, where Ls's series loss and the 50 ohm source lift RFIN by 28 mV. The chokes now hang on the top level's coils (Ls beside the source's 50 ohm, Ld1, Lf, Ld2), so each leaf sits at its own operating point.
+- The follower's drain current and node B's load current return through the VDD pin, whose decoupling and 0.5 nH feed leave it swinging about 1.8 times the RF input at 3.6 GHz. That swing reaches node A through Ld1's return and node B through Ld2 and Rb. The model now writes Kirchhoff's current law at every node of the IP, the supply pin and Ld1's return among them, with the follower measured as a three-port that includes its drain, and reduces the result to a two-port between RFIN and RFOUT.
+
+The model then read 0.17 dB above the transistors at tt, 0.15 dB at ss_hot and 0.01 dB at ff_cold.
