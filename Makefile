@@ -66,6 +66,32 @@ coil-%:
 	  cp build/signoff/coil.sim.$*/spec/$*/$$corner/run.log build/crossings/runs/$*_$$corner.log 2>/dev/null; \
 	  done | tee build/crossings/coil_$*.log
 
+DATASHEET_BENCHES := sparam noise trim wakeup
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+.PHONY: datasheet
+
+# Datasheet curves and Touchstone files: two benches side by side, each bench's corners one after another,
+# since signoff sim empties the bench's run folder.
+datasheet: netlists layout
+	@rm -rf build/datasheet build/touchstone
+	@$(MAKE) --no-print-directory -j2 $(DATASHEET_BENCHES:%=datasheet-%)
+	python3 -m baltrin.plots build/datasheet doc
+
+# signoff sim exits 1 on a missed row as well, and the noise figure at the hot corners is one, so each run is
+# judged by the data it leaves: the copy fails on a missing file, the plots on a missing or garbled one. The old
+# run folder goes first, so a run that never starts leaves nothing to copy.
+datasheet-%:
+	@mkdir -p $(DATASHEET_CORNERS:%=build/datasheet/%) build/touchstone
+	@for corner in $(DATASHEET_CORNERS); do echo "running $* at $$corner"; \
+	  run=build/signoff/baltrin.sim.$*/spec/$*/$$corner; rm -rf $$run; \
+	  signoff sim $(CONFIG) $* --corner $$corner --samples 0 -j 1; \
+	  cp $$run/*.txt build/datasheet/$$corner/ && cp $$run/cells.spice build/datasheet/$$corner/$*_cells.spice \
+	    || { echo "$* at $$corner left no data"; exit 1; }; \
+	  if [ $* = sparam ]; then cp $$run/baltrin.s2p build/touchstone/baltrin_$$corner.s2p \
+	    || { echo "sparam at $$corner wrote no Touchstone file"; exit 1; }; fi; \
+	done
+
 test: netlists layout pytest signoff
 
 pytest:
