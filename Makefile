@@ -66,7 +66,7 @@ coil-%:
 	  cp build/signoff/coil.sim.$*/spec/$*/$$corner/run.log build/crossings/runs/$*_$$corner.log 2>/dev/null; \
 	  done | tee build/crossings/coil_$*.log
 
-DATASHEET_BENCHES := sparam noise trim wakeup
+DATASHEET_BENCHES := sparam noise trim wakeup model
 DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: datasheet
@@ -90,6 +90,8 @@ datasheet-%:
 	    || { echo "$* at $$corner left no data"; exit 1; }; \
 	  if [ $* = sparam ]; then cp $$run/baltrin.s2p build/touchstone/baltrin_$$corner.s2p \
 	    || { echo "sparam at $$corner wrote no Touchstone file"; exit 1; }; fi; \
+	  if [ $* = model ]; then cp $$run/parameters.json build/datasheet/$$corner/model_parameters.json \
+	    || { echo "model at $$corner wrote no parameters"; exit 1; }; fi; \
 	done
 
 test: netlists layout pytest signoff

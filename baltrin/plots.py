@@ -8,7 +8,7 @@ import matplotlib
 import matplotlib.pyplot as plt
 import numpy as np
 
-from baltrin import measure
+from baltrin import measure, model
 from baltrin.post import BAND, WAKEUP_EDGE, WAKEUP_HZ
 
 # files only, no display
@@ -281,6 +281,55 @@ def plot_wakeup(curves, path):
     finish(figure, path, run_name("wakeup", WAKEUP_CORNERS))
 
 
+# the model
+
+def load_model(folder, corners, corner=NOTCH_CORNER):
+    """Each corner's fitted parameters, and the transistors' response at the kept code at one corner."""
+    parameters = {}
+    for name in corners:
+        check_extracted(folder, "model", name)
+        parameters[name] = model.load(Path(folder) / name / "model_parameters.json")
+    kept, responses = load_notch(folder, corner)
+    return parameters, kept, responses[kept]
+
+
+def plot_model(parameters, kept, transistors, rows, path, corner=NOTCH_CORNER):
+    low, high = limit(rows, "notch_center", "min", "GHz"), limit(rows, "notch_center", "max", "GHz")
+    figure, (response_axis, centre_axis) = plt.subplots(1, 2, figsize=(SIZE[0], SIZE[1]),
+                                                        gridspec_kw={"width_ratios": [3, 2]})
+
+    # response at the kept code, model against transistors
+    frequency, response, _, _ = transistors
+    fitted = parameters[corner]
+    sweep = np.linspace(NOTCH_SPAN[0], NOTCH_SPAN[1], 341)
+    modelled = model.gain_db(fitted, sweep, kept, fitted["temperature"])
+    response_axis.plot(frequency / 1e9, response, color="k", linewidth=2.2, label="transistors")
+    response_axis.plot(sweep / 1e9, modelled, color="tab:red", linestyle="--", label="model")
+    response_axis.set_xlabel("frequency (GHz)")
+    response_axis.set_ylabel("S21 (dB)")
+    response_axis.set_title(f"{corner}, code {kept}", fontsize=9)
+    response_axis.grid(True, alpha=0.3)
+    response_axis.legend(fontsize=7, loc="lower left")
+
+    # notch centre against code at every corner
+    for name, fitted in parameters.items():
+        centres = [model.notch(fitted, code, fitted["temperature"])[0] / 1e9 for code in CODES]
+        kept_here = model.trim_code(fitted, fitted["temperature"])
+        line, = centre_axis.plot(list(CODES), centres, marker="o", markersize=3, linewidth=1, label=name)
+        centre_axis.plot([kept_here], [centres[kept_here]], marker="o", markersize=7, color=line.get_color())
+        print(f"plots: model {name}: notch {centres[0]:.3f} to {centres[-1]:.3f} GHz, trim keeps code {kept_here}")
+    centre_axis.axhspan(low, high, color="0.85", zorder=0)
+    centre_axis.set_xlabel("trim code")
+    centre_axis.set_ylabel("notch centre (GHz)")
+    centre_axis.set_title("notch centre; large dot: kept code", fontsize=9)
+    centre_axis.grid(True, alpha=0.3)
+    centre_axis.legend(fontsize=6)
+    figure.suptitle("Model against transistors, and the notch over code and corner", fontsize=10)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(figure, path, "model from signoff sim model at each corner; transistors: extracted leaves, "
+                         f"signoff sim trim, {corner}")
+
+
 def main(arguments):
     if len(arguments) > 2:
         print("usage: python3 -m baltrin.plots [DATA [OUTPUT]]", file=sys.stderr)
@@ -295,11 +344,13 @@ def main(arguments):
         noise = load_noise(folder, corners)
         kept, responses = load_notch(folder)
         wakeup = load_wakeup(folder)
+        fitted, kept_code, transistors = load_model(folder, corners)
         output.mkdir(parents=True, exist_ok=True)
         plot_sparam(sparam, rows, output / "datasheet_sparam.png")
         plot_noise(noise, rows, output / "datasheet_noise.png")
         plot_notch(kept, responses, rows, output / "datasheet_notch.png")
         plot_wakeup(wakeup, output / "datasheet_wakeup.png")
+        plot_model(fitted, kept_code, transistors, rows, output / "datasheet_model.png")
     except measure.MeasurementError as error:
         print(f"plots: failed: {error}", file=sys.stderr)
         return 1

@@ -25,6 +25,12 @@ WAKEUP_HZ = 4.0e9
 # the gain step is read from 10 ns after the wake-up time, past the end of the approach
 STEP_DELAY = 10e-9
 
+# code step and tone of the dwell bench
+DWELL_EDGE = 20e-9
+DWELL_HZ = 5.5e9
+# Neighbouring codes near the notch differ by about 1 dB at 5.5 GHz, so the level must settle to 0.1 dB.
+DWELL_TOLERANCE_DB = 0.1
+
 # kick of the kick bench
 KICK_TIME = 10e-9
 
@@ -80,6 +86,12 @@ def wakeup():
         worst, steepest = max(worst, time_ns), max(steepest, step_db)
     yield "wakeup_ns", worst
     yield "gain_step_db", steepest
+
+
+def dwell():
+    columns = data("dwell.txt")
+    time, signal = measure.column(columns, "time"), measure.column(columns, "v(out)")
+    yield "dwell_ns", 1e9 * measure.wakeup_time(time, signal, DWELL_HZ, DWELL_EDGE, tolerance_db=DWELL_TOLERANCE_DB)
 
 
 def kick():
@@ -141,7 +153,7 @@ def noise_budget():
 
 
 BENCHES = {"sparam": sparam, "noise": noise, "stability": stability, "wakeup": wakeup,
-           "kick": kick, "function": function, "iip3": iip3, "startup": startup, "loop": loop,
+           "kick": kick, "dwell": dwell, "function": function, "iip3": iip3, "startup": startup, "loop": loop,
            "noise_budget": noise_budget}
 
 

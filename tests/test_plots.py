@@ -1,11 +1,14 @@
 """Known answers for the datasheet plots"""
 
+import json
+
 import numpy as np
 import pytest
 
 from baltrin import measure, plots
 from baltrin.measure import MeasurementError
 from conftest import ROOT
+from test_model import ideal_parameters
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SOURCE_NOISE = np.sqrt(4 * measure.BOLTZMANN * measure.REFERENCE_KELVIN * 50)
@@ -33,8 +36,12 @@ def write_data_set(root):
     for corner in CORNERS:
         folder = root / corner
         folder.mkdir(parents=True)
-        for bench in ("sparam", "noise", "trim", "wakeup"):
+        for bench in ("sparam", "noise", "trim", "wakeup", "model"):
             write_cells(folder, bench)
+        parameters = ideal_parameters()
+        for code, entry in enumerate(parameters["notch"]):
+            entry["bank_farad"] = (64 - 2 * code) * 1e-15
+        (folder / "model_parameters.json").write_text(json.dumps(parameters))
         frequency = np.linspace(3.1e9, 4.8e9, 69)
         write_columns(folder / "sparam.txt", ["frequency", "S_1_1", "S_1_1", "S_2_1", "S_2_1"],
                       frequency, 0.2 * np.ones(69), np.zeros(69), np.zeros(69), -5 * np.ones(69))
@@ -102,7 +109,7 @@ def test_limits_come_from_the_specification():
 
 # the script
 
-def test_known_data_set_gives_four_small_plots(tmp_path, capsys):
+def test_known_data_set_gives_five_small_plots(tmp_path, capsys):
     print("plots from a known data set")
     write_data_set(tmp_path / "data")
     assert plots.main([str(tmp_path / "data"), str(tmp_path / "doc")]) == 0
@@ -110,14 +117,15 @@ def test_known_data_set_gives_four_small_plots(tmp_path, capsys):
     assert "sparam tt: S21 lowest 13.98 dB, S11 highest -13.98 dB" in output
     assert "noise ff_hot: noise figure highest 3.01 dB" in output
     assert "trim tt: keeps code 3, notch at 5.500 GHz" in output
-    for name in ("sparam", "noise", "notch", "wakeup"):
+    assert "model tt: notch" in output
+    for name in ("sparam", "noise", "notch", "wakeup", "model"):
         path = tmp_path / "doc" / f"datasheet_{name}.png"
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert 0 < path.stat().st_size < 200_000
 
 
 @pytest.mark.parametrize("name", ["ss_hot/noise.txt", "tt/notch_c5.txt", "ss_cold/wakeup_on.txt",
-                                  "ff_cold/sparam_cells.spice"])
+                                  "ff_cold/sparam_cells.spice", "ff_hot/model_parameters.json"])
 def test_missing_file_fails(tmp_path, capsys, name):
     print(f"plots without {name}")
     write_data_set(tmp_path / "data")
