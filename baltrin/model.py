@@ -1,5 +1,6 @@
 """Baltrin model"""
 
+import copy
 import json
 import math
 import sys
@@ -312,16 +313,22 @@ def active(frequency, admittance, noise_admittance):
     return network(frequency, abcd, noise)
 
 
+def trap_resistance(parameters, code, span=(4.5e9, 7.5e9), points=3001):
+    """Real part of the trap's impedance at its series resonance, where |Z| is least."""
+    frequency = np.linspace(*span, points)
+    admittance, _ = trap(frequency, parameters, code, 27.0)
+    index = int(np.argmax(np.abs(admittance)))
+    if index in (0, points - 1):
+        raise ModelError(f"the trap at code {code} has no series resonance between {span[0] / 1e9:g} and "
+                         f"{span[1] / 1e9:g} GHz")
+    return float(np.real(1 / admittance[index]))
+
+
 def enhancement_ratio(parameters, code):
-    """k = G_n / G_loss, the pair's negative conductance over the trap's loss across Lf at resonance."""
-    coil = DESIGN["coils"]["lf"]
-    entry = parameters["notch"][code]
-    henry = coil["henry"]
-    omega = 1 / math.sqrt(henry * entry["bank_farad"])
-    reactance = 2 * math.pi * coil["design_hz"] * henry
-    series_ohms = reactance / (2 * DESIGN["coil_q"]) + entry["bank_ohms"]
-    loss = series_ohms / (omega * henry) ** 2 + 1 / (2 * DESIGN["coil_q"] * reactance)
-    return -entry["between_siemens"] / loss
+    """k, the fraction of the trap's loss that the pair cancels: 1 - R_trap / R_trap without G_n."""
+    passive = copy.deepcopy(parameters)
+    passive["notch"][code]["between_siemens"] = 0.0
+    return 1 - trap_resistance(parameters, code) / trap_resistance(passive, code)
 
 
 def lna(frequency_hz, parameters, code, temperature):

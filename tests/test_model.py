@@ -79,18 +79,24 @@ def test_passive_trap_depth_follows_its_loss():
     assert depth == pytest.approx(20 * math.log10(1 + 400 / expected), abs=0.2)
 
 
-def test_doubling_k_cuts_the_residual_loss_as_one_minus_k():
+def test_k_follows_the_pair_and_cuts_the_residual_loss():
+    # Doubling G_n doubles k, and the trap's residual loss falls as 1 - k.
     parameters = ideal_parameters()
-    unit = {"notch": [dict(parameters["notch"][0], between_siemens=-1.0)]}
-    loss = 1 / model.enhancement_ratio(unit, 0)
-    residual = {}
-    for k in (0.3, 0.6):
-        parameters["notch"][0]["between_siemens"] = -k * loss
-        assert model.enhancement_ratio(parameters, 0) == pytest.approx(k, rel=1e-9)
-        residual[k] = trap_minimum(parameters)[1]
-    ratio = residual[0.6] / residual[0.3]
-    print(f"residual loss at k 0.6 over k 0.3: {ratio:.3f}, expected {0.4 / 0.7:.3f}")
-    assert ratio == pytest.approx(0.4 / 0.7, rel=0.05)
+    passive = trap_minimum(parameters)[1]
+    ratios, residual = [], []
+    for conductance in (0.6e-4, 1.2e-4):
+        parameters["notch"][0]["between_siemens"] = -conductance
+        ratios.append(model.enhancement_ratio(parameters, 0))
+        residual.append(trap_minimum(parameters)[1])
+    print(f"k {ratios[0]:.3f} and {ratios[1]:.3f}, residual {residual[0]:.2f} and {residual[1]:.2f} ohm")
+    assert ratios[1] == pytest.approx(2 * ratios[0], rel=0.03)
+    assert 0.2 < ratios[0] < 0.3
+    for k, value in zip(ratios, residual):
+        assert value == pytest.approx(passive * (1 - k), rel=0.02)
+
+
+def test_k_of_the_passive_trap_is_zero():
+    assert model.enhancement_ratio(ideal_parameters(), 0) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_a_positive_pair_conductance_adds_loss():
