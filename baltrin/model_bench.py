@@ -39,8 +39,10 @@ PORTS = {
     "tied": (("at_x", "a_dc"),),
 }
 
-# Copies of the top level's gate feeds and bypasses (Top level: bias, feeds and bypasses), so each
-# leaf sits at its own operating point, fed from the bias leaf and IREF.
+# The top level's gate feeds and bypasses, taken from its netlist with their nets renamed for the block benches
+FEEDS = ("XCg1", "XRf1", "XRf2", "XCcas", "XCgo", "XRfo")
+FEED_NETS = {"G1": "g1", "R1": "r1", "R2": "r2", "G2": "g2_x", "VCAS": "vcas", "GO": "go", "RO": "ro", "VSS": "0"}
+
 BLOCKS = """* Block benches for the model
 .include {header}
 .include {netlist}
@@ -66,14 +68,9 @@ Rtrim2 t2drive trim2 1k
 Rtrim1 t1drive trim1 1k
 Rtrim0 t0drive trim0 1k
 
-* bias leaf with its feeds and bypasses
+* bias leaf with the top level's feeds and bypasses, so each leaf sits at its own operating point
 Xbias iref en eni vcas r1 r2 ro g1 g2_x go vdd 0 bias
-XCg1 g1 0 cap_cmim w=40u l=40u m=1
-XRf1 r1 g1 0 rppd w=0.5u l=10u m=1 b=0
-XRf2 r2 g2_x 0 rppd w=0.5u l=20u m=1 b=0
-XCcas vcas 0 cap_cmim w=20u l=20u m=1
-XCgo go 0 cap_cmim w=20u l=20u m=1
-XRfo ro go 0 rppd w=0.5u l=10u m=1 b=0
+{feeds}
 
 * DC paths of the top level: Ld1 on its return, Lf, Ld2, and Ls beside the 50 ohm source
 * The coils' series loss moves the operating points by tens of millivolts, so the feeds keep it.
@@ -121,6 +118,27 @@ def fixture(node, feed):
     if feed is not None:
         lines.insert(0, f"Lchoke_{node} {feed} {node} 1")
     return "\n".join(lines)
+
+
+def feed_lines(path=ROOT / "design" / "baltrin.spice"):
+    """The gate feeds and bypasses as the top level draws them."""
+    try:
+        lines = {line.split()[0]: line.split() for line in path.read_text().splitlines() if line.strip()}
+    except OSError as error:
+        raise measure.MeasurementError(f"cannot read the top level {path}: {error}") from error
+    result = []
+    for name in FEEDS:
+        if name not in lines:
+            raise measure.MeasurementError(f"the top level has no {name}")
+        words = lines[name]
+        kinds = [index for index, word in enumerate(words) if word in ("cap_cmim", "rppd")]
+        if not kinds:
+            raise measure.MeasurementError(f"{name} in the top level is neither cap_cmim nor rppd")
+        nets = words[1:kinds[0]]
+        if any(net not in FEED_NETS for net in nets):
+            raise measure.MeasurementError(f"{name} joins nets that the block benches don't have: {nets}")
+        result.append(" ".join([name] + [FEED_NETS[net] for net in nets] + words[kinds[0]:]))
+    return "\n".join(result)
 
 
 def passive_lines():
@@ -204,7 +222,7 @@ def blocks_deck(preamble_parts, kept_code):
     resistor = model.DESIGN["resistors"]["rd1"]
     coils = {name: f"{coil['henry']:.4g} f0={coil['design_hz']:.4g} q={model.DESIGN['coil_q']:g}"
              for name, coil in model.DESIGN["coils"].items()}
-    return BLOCKS.format(**preamble_parts, **coils, root=ROOT, fixtures=fixtures, passives=passives,
+    return BLOCKS.format(**preamble_parts, **coils, root=ROOT, feeds=feed_lines(), fixtures=fixtures, passives=passives,
                          passive_currents=currents, runs="\n".join(runs), rd1_w=f"{resistor['w']:.4g}",
                          rd1_l=f"{resistor['l']:.4g}")
 

@@ -201,6 +201,40 @@ def test_admittance_of_a_missing_excitation_fails(tmp_path):
         model_bench.admittance(tmp_path, "block")
 
 
+# the top level's feeds in the block benches
+
+FEEDS_TEXT = """* top level
+XCg1 G1 VSS cap_cmim w=40u l=40u m=1
+XRf1 R1 G1 VSS rppd w=0.5u l=10u m=1 b=0
+XRf2 R2 G2 VSS rppd w=0.5u l=20u m=1 b=0
+XCcas VCAS VSS cap_cmim w=20u l=20u m=1
+XCgo GO VSS cap_cmim w=20u l=20u m=1
+XRfo RO GO VSS rppd w=0.5u l=10u m=1 b=0
+"""
+
+
+def test_feeds_keep_their_sizes_on_renamed_nets(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(FEEDS_TEXT)
+    lines = model_bench.feed_lines(path).splitlines()
+    assert lines[2] == "XRf2 r2 g2_x 0 rppd w=0.5u l=20u m=1 b=0"
+    assert lines[3] == "XCcas vcas 0 cap_cmim w=20u l=20u m=1"
+
+
+@pytest.mark.parametrize("spoil", [lambda text: text.replace("XCgo", "XCgo_moved"),
+                                   lambda text: text.replace("XRf1 R1 G1", "XRf1 R1 G7")])
+def test_feeds_missing_or_on_unknown_nets_fail(tmp_path, spoil):
+    path = tmp_path / "top.spice"
+    path.write_text(spoil(FEEDS_TEXT))
+    with pytest.raises(MeasurementError):
+        model_bench.feed_lines(path)
+
+
+def test_feeds_of_an_unreadable_top_level_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_bench.feed_lines(tmp_path / "absent.spice")
+
+
 # worst cases and the printed figures
 
 def test_gain_error_is_a_magnitude_in_both_orders():
