@@ -142,5 +142,10 @@ Each finding below came from reading the plan before any circuit existed. The fi
      - can reach oscillation
      - None needed: at ff_cold k is 0.88 at the trimmed code, K 3.16 and the kick residual -144.6 dB; at ss_hot k is 0.34 and the notch depth 21.2 dB. An R_q partly of rhigh would let the loop's gm track the coil loss over temperature; it was not tried.
      - Crossings, Figures (make crossings).
+   * - F8
+     - The whole LNA at tt with a 0.5 nH supply feed: the follower's and node B's RF currents return through the VDD pin, which swings about 1.8 times the RF input at 3.6 GHz and feeds back into nodes A and B. A model that takes the supply as an ideal ground reads 1.3 dB high at 4 GHz.
+     - costs margin
+     - The model writes the supply pin and Ld1's return as nodes of its own, with the follower measured as a three-port. Baltrin datasheet, Operating conditions, asks for a low-inductance rail. The top level was not changed.
+     - model at every corner (model_gain).
 
 Moving the trap to node B would ease noise, but the specification places it at the inter-stage node, so the noise is met there instead.

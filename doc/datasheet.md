@@ -1,0 +1,129 @@
+# Baltrin datasheet
+
+Baltrin is a 3.1 to 4.8 GHz low-noise amplifier for the receiver of a duty-cycled DS-UWB transceiver, in IHP SG13G2 with sg13_lv MOS only. A common-gate input stage gives the 50 ohm match, an inductively loaded cascode stage gives most of the gain, and a source follower drives the mixer. A series trap from the inter-stage node A puts a notch on 802.11a interference near 5.5 GHz. Its capacitor is a 3-bit cap_cmim bank that you trim through three pins, and a cross-coupled pair cancels a fixed fraction k of the trap's loss. The pair's tail comes from a constant-gm loop referenced to a resistor scaled from the trap's loss, through a mirror that follows the trim code, so k rests on ratios and stays below 1 at every corner and code. The LNA powers down between bursts and wakes with its bypass nodes precharged.
+
+```
+                 VDD            VDD                      VDD
+                 Ld1            Ld2                       |
+                  | A            | B                      |
+ RFIN --+--[input_stage]--+--Cc--[gain_stage]--+----[buffer]--Cout--+-- RFOUT
+        |                 |                                          |
+       Ls                 Lf                                     mixer input
+       VSS                | T
+               [notch: trim bank, pair, constant-gm tail]  <-- TRIM2..0
+ IREF, EN -->[bias: mirrors, power-down, precharge]--> gate and enable lines
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| RFIN | input | RF input from a 50 ohm source; DC to VSS through Ls |
+| RFOUT | output | RF output, AC-coupled on chip, drives the mixer input (2 kohm with 200 fF) |
+| IREF | input | 20 uA reference current sunk by the IP; switch it off in power-down |
+| EN | input | enable, active high, CMOS levels; low powers every branch down |
+| TRIM2, TRIM1, TRIM0 | input | notch code, binary, TRIM2 the most significant bit, static CMOS levels |
+| VDD, VSS | supply | 1.08 to 1.32 V, ground |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| Reference current | 20 uA |
+| Source and load | 50 ohm source; mixer input of 2 kohm with 200 fF in parallel with a 50 ohm port |
+| Supply feed assumed by every figure | 0.5 ohm and 0.5 nH from the rail to VDD |
+| Coils | lumped, Q of 10 at their design frequency (4 GHz for Ls, Ld1 and Ld2, 5.5 GHz for Lf) |
+
+Ls (8.5 nH), Ld1 (4 nH), Ld2 (7 nH) and Lf (14 nH) are not part of the drawn core. Each figure below assumes a coil with a series and a parallel loss, each giving a Q of 20 at the design frequency, so that the coil's Q is 10 there and lower on either side. Their loss does not move with temperature. With aluminium's temperature coefficient on the series loss, the loss-referenced bias still held every row that was run (Crossings).
+
+The follower's and node B's RF currents return through the VDD pin, so with the 0.5 nH feed VDD swings about 1.8 times the RF input voltage at 3.6 GHz (extracted leaves, AC run of the whole LNA at tt). Feed the IP from a rail with low inductance, and keep other sensitive blocks off that branch of the supply.
+
+## Trim procedure
+
+The notch lands anywhere from about 5.05 to 6.18 GHz depending on the code and the corner, and the trim brings it within half a code step of 5.5 GHz. Run it once after power-up, with the LNA enabled:
+
+1. Apply a 5.5 GHz tone of -40 to -30 dBm at RFIN. At -30 dBm the pair still works in its linear range, and the output near the notch stays above -30 dBm, which a simple detector can read.
+2. Set code 0, wait at least 10 ns, and read the output level at 5.5 GHz. After a code step the bank's pull-ups (100 kohm in rhigh) recharge the released switch nodes, and the 5.5 GHz level settles within 0.1 dB in 5 ns at tt and at ss_cold (extracted leaves, `signoff sim` dwell, code 3 to 4, the step that releases two bits).
+3. Repeat for codes 1 to 7.
+4. Keep the code with the lowest level. Its level lies at least 0.77 dB below both neighbours at every corner (extracted leaves, `signoff sim` trim at the five corners), so a detector that resolves 0.3 dB is enough.
+
+The trim benches keep code 4 at tt, code 2 at ss_cold and ss_hot, and code 6 at ff_cold and ff_hot, so codes 0 and 7 are left as margin. If the minimum falls on code 0 or code 7, the notch may lie more than half a step from 5.5 GHz and the rejection there can fall below the specified 20 dB. Keep that end code, because it is still the best the bank can do, and report the trim as at its limit so that the radio can treat the interference rejection as reduced. The notch moves by less than 10 MHz from -40 to 85 C at a given code (model, at the slow and fast corners), so one trim at power-up holds over temperature.
+
+## Results
+
+All figures are from transistors with the five leaves extracted from their layouts (capacitance only), the coils lumped and the top-level wires estimated, unless the table says model. Each comes from CI's `signoff run` of signoff/baltrin.toml (`make test`), the model rows from its model bench. The margin is the worst corner's distance from the limit. Mismatch rows give the worst of 10 fixed-seed samples at the corner that the row names.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin |
+|---|---|---|---|---|---|---|---|
+| S21, lowest in band | at least 10 dB | 15.9 | 15.9 | 14.1 | 17.3 | 15.7 | 4.1 dB |
+| S11, highest in band | at most -7 dB | -12.0 | -12.1 | -12.9 | -10.6 | -11.6 | 3.6 dB |
+| Noise figure, highest in band | at most 5.5 dB | 4.88 | 3.96 | 5.54 | 4.25 | 5.76 | unmet by 0.26 dB |
+| Notch centre after trim | 5.3 to 5.7 GHz | 5.551 | 5.572 | 5.568 | 5.512 | 5.506 | 128 MHz |
+| Notch depth after trim | at least 20 dB | 23.5 | 23.2 | 22.7 | 26.1 | 23.5 | 2.7 dB |
+| Signal-to-interferer improvement | at least 20 dB | 22.0 | 21.3 | 21.1 | 24.6 | 22.7 | 1.1 dB |
+| Wake-up | at most 200 ns | 19 | 64 | 58 | 19 | 31 | 136 ns |
+| Rollett K, lowest over codes | at least 1 | 5.57 | 6.79 | 7.80 | 3.68 | 4.84 | 2.68 |
+| Kick residual | at most -40 dB | -139.9 | -135.2 | -136.4 | -144.2 | -145.6 | 95 dB |
+| Start-up tail ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 0.10 |
+| Loop step ripple | at most -40 dB | -57.0 | -50.5 | -48.5 | -143.2 | -62.7 | 8.5 dB |
+| Model gain at 4 GHz against transistors (model) | at most 1 dB | 0.17 | 0.12 | 0.15 | 0.01 | 0.07 | 0.83 dB |
+
+| Row | Limit | Figure | Margin |
+|---|---|---|---|
+| Active power, tt | at most 14 mW | 11.4 mW | 2.6 mW |
+| Power-down current, ff_hot, codes 0 and 7 | at most 5 uA | 0.87 uA | 4.1 uA |
+| Notch centre after trim, mismatch, tt | 5.3 to 5.7 GHz | 5.542 to 5.558 GHz | 142 MHz |
+| Notch depth after trim, mismatch, ss_hot | at least 20 dB | 22.4 dB | 2.4 dB |
+| Rollett K, mismatch, ff_cold | at least 1 | 2.07 | 1.07 |
+| IIP3 at 4 GHz, tt (stretch) | at least -12 dBm | -22.3 dBm (-23.9 dBm on the schematic) | unmet by 10.3 dB |
+| Notch depth at every code (model, stretch) | at least 25 dB | 19.4 dB (ss_hot) | unmet by 5.6 dB |
+
+The noise figure misses its limit at ss_hot and ff_hot above about 4.75 GHz, where the trap, tuned a few hundred MHz above the band, brings the pair's, the tail's and Lf's noise into node A. It stands on the pending list with its three recorded attempts (Design failures, Noise figure at the band edge). Below 4.5 GHz the noise figure is under 4 dB at every corner.
+
+The two-tone compresses in the output follower, whose output intercept stays near +1.6 dBm, so the input intercept falls with the gain at 4 GHz. No top-level change traded gain for intercept without costing notch depth or the noise figure (Linearity).
+
+The wake-up figure at ss_cold is set by the end of the precharge window, not by the turn-on: the gain is within 1 dB about 25 ns after the edge, but it sits about 1 dB above its final value until the window's clamps release near 68 ns (see the wake-up curve).
+
+## Model
+
+The model (baltrin/model.py) gives S21, S11 and the noise figure against frequency, trim code and temperature. Its parameters come from block benches run at the same corner: each RF leaf is fed from the bias leaf and IREF at its own operating point, and its admittance matrix is measured through test fixtures and fitted as G + jwC + w^2 D per entry; the notch leaf is fitted at every code as a shunt at A, a bank at T with its series loss, and the pair's conductance between them; each port's short-circuit noise current is measured with .noise. The top-level passives are held at their designed sizes, with the kit's values at the corner. Kirchhoff's current law is written at every node of the IP, including the VDD pin and Ld1's return, the internal nodes are eliminated, and the resulting two-port is cascaded with the pad and the mixer in scikit-rf.
+
+| Corner | Model S21 at 4 GHz | Transistors | Kept code | Model noise figure, highest in band | Model k at the kept code | Model notch depth, lowest over codes |
+|---|---|---|---|---|---|---|
+| tt | 24.48 dB | 24.31 dB | 4 | 4.91 dB | 0.69 | 21.4 dB |
+| ss_cold | 25.21 dB | 25.09 dB | 2 | 4.03 dB | 0.58 | 20.0 dB |
+| ss_hot | 23.40 dB | 23.25 dB | 2 | 5.63 dB | 0.57 | 19.4 dB |
+| ff_cold | 24.96 dB | 24.96 dB | 6 | 4.25 dB | 0.81 | 24.5 dB |
+| ff_hot | 23.47 dB | 23.40 dB | 6 | 5.76 dB | 0.75 | 22.3 dB |
+
+These come from `signoff sim signoff/baltrin.toml model` at each corner. You can run the model yourself on the parameter file that the bench leaves in its run folder: `python3 -m baltrin.model build/signoff/baltrin.sim.model/spec/model/tt/parameters.json`. `baltrin.model.at_temperature` blends the parameter sets of one process corner at its two temperatures.
+
+## Curves
+
+| Curve | File |
+|---|---|
+| S21 and S11 at the five corners | doc/datasheet_sparam.png |
+| Noise figure at the five corners | doc/datasheet_noise.png |
+| Response at each trim code, tt | doc/datasheet_notch.png |
+| Gain envelope after the enable edge, tt and ss_cold | doc/datasheet_wakeup.png |
+| Model against transistors, and notch centre over code and corner | doc/datasheet_model.png |
+
+`make datasheet` reruns the benches behind these curves at the five corners, writes a Touchstone file per corner (0.1 to 10 GHz) into build/touchstone/, and redraws the curves.
+
+## Crossings
+
+Each leaf's shortest bench was also run outside CI at six crossings of process, supply, temperature and passive corners, and with aluminium coils at ff_cold and ss_hot (Crossings). Every figure met its limit. The shallowest notch was 20.8 dB at ss_hot with the resistors and capacitors at their fast corner, and the lowest S21 12.6 dB there. With aluminium coils, k reached 0.88 at ff_cold with K still 3.16.
+
+## Layout
+
+The five leaves are drawn with the kit's PCells and pass DRC and LVS in their own configurations. The coils, the coupling, bypass and decoupling capacitors and the feed resistors stay in the top level and are not drawn.
+
+| Leaf | Size | Picture |
+|---|---|---|
+| input_stage | 25 x 7 um | doc/layout_input_stage.png |
+| gain_stage | 25 x 13 um | doc/layout_gain_stage.png |
+| buffer | 27 x 21 um | doc/layout_buffer.png |
+| notch | 79 x 74 um | doc/layout_notch.png |
+| bias | 72 x 69 um | doc/layout_bias.png |
