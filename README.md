@@ -85,3 +85,5 @@ Each fault is a patch that signoff applies to a copy of the project; the check n
 ## CI
 
 CI runs `.ci/run`, which installs the Python packages and runs `make test`.
+
+The last CI run on a fresh clone with an empty HOME took 38 min on 8 cores and ended with exit 0: SIGNOFF OPEN for signoff/baltrin.toml, with only the noise figure open, and SIGNOFF PASS for each leaf's configuration. Another signoff run of two jobs shared the machine for most of that time, so a quiet machine will take less; the 30 minute aim was not shown.
