@@ -3,7 +3,6 @@
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -39,9 +38,10 @@ PORTS = {
     "tied": (("at_x", "a_dc"),),
 }
 
-# The top level's gate feeds and bypasses, taken from its netlist with their nets renamed for the block benches
-FEEDS = ("XCg1", "XRf1", "XRf2", "XCcas", "XCgo", "XRfo")
-FEED_NETS = {"G1": "g1", "R1": "r1", "R2": "r2", "G2": "g2_x", "VCAS": "vcas", "GO": "go", "RO": "ro", "VSS": "0"}
+# The top level's decoupling, gate feeds and bypasses, taken from its netlist with their nets renamed for the block benches
+FEEDS = ("XCdec1", "XCdec2", "XCg1", "XRf1", "XRf2", "XCcas", "XCgo", "XRfo")
+FEED_NETS = {"VDD": "vdd", "G1": "g1", "R1": "r1", "R2": "r2", "G2": "g2_x", "VCAS": "vcas", "GO": "go", "RO": "ro",
+             "VSS": "0"}
 
 BLOCKS = """* Block benches for the model
 .include {header}
@@ -49,12 +49,10 @@ BLOCKS = """* Block benches for the model
 {schematic_leaves}
 .include {root}/design/coil.spice
 
-* supply with the IP's decoupling
+* supply feed as the bench environment gives it, and the IP's decoupling
 Vsupply sup 0 {{vdd}}
-Rsupply sup sup1 0.5
-Lsupply sup1 vdd 0.5n
-XCdec1 vdd 0 cap_cmim w=70u l=70u m=1
-XCdec2 vdd 0 cap_cmim w=70u l=70u m=1
+Rsupply sup sup1 {supply_ohms:g}
+Lsupply sup1 vdd {supply_henry:g}
 
 * reference, enable and trim drives as the bench environment gives them
 Ireference vdd iref 20u
@@ -222,7 +220,9 @@ def blocks_deck(preamble_parts, kept_code):
     resistor = model.DESIGN["resistors"]["rd1"]
     coils = {name: f"{coil['henry']:.4g} f0={coil['design_hz']:.4g} q={model.DESIGN['coil_q']:g}"
              for name, coil in model.DESIGN["coils"].items()}
+    bench = model.DESIGN["bench"]
     return BLOCKS.format(**preamble_parts, **coils, root=ROOT, feeds=feed_lines(), fixtures=fixtures, passives=passives,
+                         supply_ohms=bench["supply_ohms"], supply_henry=bench["supply_henry"],
                          passive_currents=currents, runs="\n".join(runs), rd1_w=f"{resistor['w']:.4g}",
                          rd1_l=f"{resistor['l']:.4g}")
 
@@ -347,13 +347,15 @@ def fit(folder, temperature, kept_code):
 
 
 def figure(output, name):
-    found = re.search(rf"(?m)^{name} = (\S+)$", output)
-    if not found:
+    """The number that a run printed as 'name = number'."""
+    values = [found.group(2) for found in map(trim.FIGURE.match, output.splitlines())
+              if found and found.group(1) == name]
+    if not values:
         raise measure.MeasurementError(f"the LNA run printed no {name}")
     try:
-        return float(found.group(1))
+        return float(values[0])
     except ValueError as error:
-        raise measure.MeasurementError(f"{name} is not a number: {found.group(1)}") from error
+        raise measure.MeasurementError(f"{name} is not a number: {values[0]}") from error
 
 
 def main():
@@ -368,9 +370,7 @@ def main():
     output = trim.run(folder, "lna.sp", LNA.format(preamble=trim.PREAMBLE.format(**parts, root=ROOT), root=ROOT))
     kept_code = int(figure(output, "trim_code"))
     transistors_db = figure(output, "lna_gain_db")
-    for line in output.splitlines():
-        if re.match(r"^(tail_ua|tail_ratio) = ", line.strip()):
-            print(line.strip())
+    trim.print_tail(output)
 
     # block benches and the fit
     trim.run(folder, "blocks.sp", blocks_deck(parts, kept_code))

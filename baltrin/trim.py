@@ -82,6 +82,14 @@ def run(folder, name, text):
     return result.stdout
 
 
+def print_tail(output):
+    """Pass on the tail current figures that a run printed."""
+    for line in output.splitlines():
+        found = FIGURE.match(line.strip())
+        if found and found.group(1) in ("tail_ua", "tail_ratio"):
+            print(line.strip())
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     # leaves named on the command line come from their schematic netlists
@@ -109,11 +117,7 @@ def main():
     print(f"notch_depth_db = {depth:.3f}")
 
     # tail current at the kept code
-    output = run(folder, "tail.sp", TAIL.format(preamble=preamble, root=ROOT, code=code))
-    for line in output.splitlines():
-        found = FIGURE.match(line.strip())
-        if found and found.group(1) in ("tail_ua", "tail_ratio"):
-            print(line.strip())
+    print_tail(run(folder, "tail.sp", TAIL.format(preamble=preamble, root=ROOT, code=code)))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from baltrin import measure
+from baltrin import measure, post
 from baltrin.measure import MeasurementError
 
 
@@ -420,3 +420,28 @@ def test_farthest_from_one_in_both_orders():
 def test_farthest_from_one_dead_loop_fails():
     with pytest.raises(MeasurementError):
         measure.farthest_from_one([1.0, 0.0])
+
+
+# trim dwell
+
+def test_dwell_of_a_settling_tone(tmp_path, monkeypatch):
+    # The level falls from twice to once its final amplitude with a 4 ns time constant; it is within
+    # 0.1 dB when exp(-t/4 ns) < 10^(0.1/20) - 1, about 17.8 ns after the code step.
+    time = np.arange(0, 80e-9, 5e-12)
+    after = np.clip(time - post.DWELL_EDGE, 0, None)
+    amplitude = 0.01 * (1 + np.where(time > post.DWELL_EDGE, np.exp(-after / 4e-9), 1.0))
+    signal = amplitude * np.sin(2 * np.pi * post.DWELL_HZ * time)
+    with open(tmp_path / "dwell.txt", "w") as handle:
+        handle.write(" time v(out)\n")
+        for t, v in zip(time, signal):
+            handle.write(f" {t:.6e} {v:.9e}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (name, value), = list(post.dwell())
+    assert name == "dwell_ns"
+    assert value == pytest.approx(17.8, abs=1.5)
+
+
+def test_dwell_without_its_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        list(post.dwell())

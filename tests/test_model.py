@@ -204,6 +204,8 @@ def test_admittance_of_a_missing_excitation_fails(tmp_path):
 # the top level's feeds in the block benches
 
 FEEDS_TEXT = """* top level
+XCdec1 VDD VSS cap_cmim w=70u l=70u m=1
+XCdec2 VDD VSS cap_cmim w=70u l=70u m=1
 XCg1 G1 VSS cap_cmim w=40u l=40u m=1
 XRf1 R1 G1 VSS rppd w=0.5u l=10u m=1 b=0
 XRf2 R2 G2 VSS rppd w=0.5u l=20u m=1 b=0
@@ -217,8 +219,9 @@ def test_feeds_keep_their_sizes_on_renamed_nets(tmp_path):
     path = tmp_path / "top.spice"
     path.write_text(FEEDS_TEXT)
     lines = model_bench.feed_lines(path).splitlines()
-    assert lines[2] == "XRf2 r2 g2_x 0 rppd w=0.5u l=20u m=1 b=0"
-    assert lines[3] == "XCcas vcas 0 cap_cmim w=20u l=20u m=1"
+    assert lines[0] == "XCdec1 vdd 0 cap_cmim w=70u l=70u m=1"
+    assert lines[4] == "XRf2 r2 g2_x 0 rppd w=0.5u l=20u m=1 b=0"
+    assert lines[5] == "XCcas vcas 0 cap_cmim w=20u l=20u m=1"
 
 
 @pytest.mark.parametrize("spoil", [lambda text: text.replace("XCgo", "XCgo_moved"),
@@ -247,6 +250,10 @@ def test_worst_depth_picks_the_shallowest_code_in_either_order(monkeypatch):
         monkeypatch.setattr(model, "notch", lambda parameters, code, temperature, d=depths: (5.5e9, d[code]))
         worst, code = model.worst_depth({}, 27.0)
         assert worst == 21.0 and depths[code] == 21.0
+
+
+def test_lna_figure_is_read_from_its_own_line():
+    assert model_bench.figure("trim_code = 4\nlna_gain_db = 24.31\n", "lna_gain_db") == pytest.approx(24.31)
 
 
 @pytest.mark.parametrize("text", ["trim_code = 4\n", "lna_gain_db = abc\n", ""])
@@ -291,6 +298,18 @@ def test_unreadable_parameter_file_fails(tmp_path):
     path.write_text('{"temperature": 27, "passives": ')
     with pytest.raises(model.ModelError):
         model.load(path)
+
+
+def test_temperature_blend_is_linear_between_the_two_sets():
+    cold, hot = ideal_parameters(), ideal_parameters()
+    cold["temperature"], hot["temperature"] = -40.0, 85.0
+    hot["notch"][2]["bank_farad"] = 70e-15
+    middle = model.at_temperature(cold, hot, 22.5)
+    assert middle["temperature"] == 22.5
+    assert middle["notch"][2]["bank_farad"] == pytest.approx(65e-15)
+    assert middle["kept_code"] == 4
+    with pytest.raises(model.ModelError):
+        model.at_temperature(hot, cold, 22.5)
 
 
 def test_the_ideal_lna_has_gain():

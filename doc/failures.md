@@ -82,3 +82,11 @@ The first model cascaded the blocks as two-ports with the supply as an ideal gro
 - The follower's drain current and node B's load current return through the VDD pin, whose decoupling and 0.5 nH feed leave it swinging about 1.8 times the RF input at 3.6 GHz. That swing reaches node A through Ld1's return and node B through Ld2 and Rb. The model now writes Kirchhoff's current law at every node of the IP, the supply pin and Ld1's return among them, with the follower measured as a three-port that includes its drain, and reduces the result to a two-port between RFIN and RFOUT.
 
 The model then read 0.17 dB above the transistors at tt, 0.15 dB at ss_hot and 0.01 dB at ff_cold.
+
+## Block fit with no roll-off
+
+The first fit of the blocks' admittances solved for a constant and a w^2 term in one least-squares step with w in rad/s. The two columns differed by 1e21, the solver dropped the roll-off, and every entry came out 70% off. The fit now scales w to 1e10 rad/s before it solves, and the largest fit error is 1.2% (gain stage, tt).
+
+## Enhancement ratio above the plan's range
+
+The model first took k from the coil's and the bank's loss at the bank's own resonance and printed 1.0 at ff_cold, against about 0.8 from the notch block bench, because that estimate left out the pair's capacitance, T's route and the leaf's other losses. k is now 1 minus the trap's resistance at its series resonance with the pair over the same without the pair's conductance, the definition the notch block bench uses. It gives 0.57 at ss_hot to 0.81 at ff_cold at the kept codes.
