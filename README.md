@@ -86,4 +86,4 @@ Each fault is a patch that signoff applies to a copy of the project; the check n
 
 CI runs `.ci/run`, which installs the Python packages and runs `make test`.
 
-The last CI run on a fresh clone with an empty HOME took 38 min on 8 cores and ended with exit 0: SIGNOFF OPEN for signoff/baltrin.toml, with only the noise figure open, and SIGNOFF PASS for each leaf's configuration. Another signoff run of two jobs shared the machine for most of that time, so a quiet machine will take less; the 30 minute aim was not shown.
+The last CI run on a fresh clone with an empty HOME took 33 min on 8 cores, with nothing else running, and ended with exit 0: SIGNOFF OPEN for signoff/baltrin.toml, with only the noise figure open, and SIGNOFF PASS for each leaf's configuration. Its spec check took 25 min and the two circuit faults 4 min, so the run is over the 30 minute aim.
