@@ -1,7 +1,7 @@
 # Baltrin build
 
 LEAVES := input_stage gain_stage notch bias buffer
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/notch_sense.spice
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -27,6 +27,10 @@ build/netlist/%.spice: design/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
+# The benches' copy of the sense resistor takes its size from the notch netlist.
+build/netlist/notch_sense.spice: build/netlist/notch.spice baltrin/netlist.py
+	@python3 -m baltrin.netlist $< $@
+
 layout: $(LAYOUTS)
 
 # Draw each leaf with the kit's PCells.
@@ -34,6 +38,9 @@ build/layout/%.gds: layout/%.py layout/common.py layout/draw.py
 	@mkdir -p build/layout
 	@LEAVES=$* $(KLAYOUT) -r layout/draw.py
 	@test -s $@ || { echo "layout of $* was not written"; exit 1; }
+
+# The notch layout draws the sense resistor at its size in the netlist.
+build/layout/notch.gds: build/netlist/notch.spice baltrin/netlist.py
 
 # Pictures of the drawn leaves for the documents
 pictures: $(LAYOUTS)

@@ -5,8 +5,10 @@
 
 * The tail current is read across the notch's sense resistor RSENSE, since extraction renames devices.
 * A bench copy of the same rppd, fed 100 uA, gives its resistance at this corner and temperature.
+* Its size comes from the notch netlist, which make writes beside it.
+.include build/netlist/notch_sense.spice
 Isense_replica 0 sense_replica 100u
-Xsense_replica sense_replica 0 0 rppd w=4e-6 l=1e-6 m=1 b=0
+Xsense_replica sense_replica 0 0 rppd w={sense_width} l={sense_length} m=1 b=0
 
 .control
 op

@@ -1,9 +1,22 @@
 """Notch: trim bank, cross-coupled pair, code-following tail and constant-gm loop"""
 
+import sys
+from pathlib import Path
+
 import pya
 
 from common import (CONTACT, GATE_BAR, GATE_GAP, LAYERS, PAD, ROW_GAP, SPACING, TRACK, TRACK_PITCH, WIRE, Drawing,
                     Leaf, contacts, um)
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from baltrin.netlist import sense_resistor  # noqa: E402
+
+
+def sense_size():
+    """RSENSE's width and length in um, from the notch netlist."""
+    return tuple(round(size * 1e6, 3) for size in sense_resistor(ROOT))
+
 
 # Device sizes, as in the schematic (um)
 LOGIC_LENGTH = 0.13
@@ -28,8 +41,7 @@ CODE_SWITCH_WIDTHS = (1.0, 1.0, 2.0)  # MW0, MW1, MW2
 CODE_SWITCH_FINGERS = (1, 1, 2)
 FOOTER_WIDTH = 6.0
 FOOTER_FINGERS = 3
-SENSE_WIDTH = 4.0                   # RSENSE, rppd
-SENSE_LENGTH = 1.0
+SENSE_WIDTH, SENSE_LENGTH = sense_size()  # RSENSE, rppd, sized in the schematic alone
 CFOOT_SIDE = 20.0
 MIRROR_WIDTH = 16.0                 # MP1, MP2, MP3 each
 MIRROR_LENGTH = 2.0

@@ -40,7 +40,8 @@ Xpassive ap tp trim2 trim1 trim0 0 vddp 0 notch
 
 * Tail current across the sense resistor, scaled by a bench copy fed 100 uA
 Isense_replica 0 sense_replica 100u
-Xsense_replica sense_replica 0 0 rppd w=4e-6 l=1e-6 m=1 b=0
+.include build/netlist/notch_sense.spice
+Xsense_replica sense_replica 0 0 rppd w={sense_width} l={sense_length} m=1 b=0
 
 * Kick into the loop's gate line
 Vkick kick 0 dc 0
