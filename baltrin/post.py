@@ -32,7 +32,7 @@ DWELL_HZ = 5.5e9
 DWELL_TOLERANCE_DB = 0.1
 
 # kick of the kick bench
-KICK_TIME = 10e-9
+KICK_TIME = 2e-9
 
 # start-up windows, 180 to 200 ns after the enable edge and after the end of the supply ramp
 STARTUP_EDGE_WINDOW = (185e-9, 205e-9)

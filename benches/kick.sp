@@ -3,12 +3,13 @@
 .include benches/kick_options.spice
 .include benches/tail_current.spice
 
-* about 10 fC into node T at 10 ns
+* about 10 fC into node T at 2 ns
+* The operating point is the steady state, so 1 ns before the kick is enough for its baseline.
 Rsource src 0 50
 Rload out 0 50
 Vsupply sup 0 {vdd}
 Xlna src out sup lna_enabled
-Ikick 0 xlna.xbench.xdut.t pulse(0 0.5m 10n 10p 10p 10p)
+Ikick 0 xlna.xbench.xdut.t pulse(0 0.5m 2n 10p 10p 10p)
 
 .control
 set wr_singlescale

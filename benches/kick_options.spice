@@ -1,8 +1,10 @@
 * Kick solver options
 
-* Trapezoidal integration neither damps nor invents decay at 1 ps steps, where gear at 20 points a period damps a 10 GHz mode like a Q of 80.
+* Trapezoidal integration damps nothing, so a decay that it reads is the circuit's. At a coarse step it reads the
+* decay slightly short, so the figure errs toward a failure: 10 ps is the largest step at which the known-answer
+* trap (Q of 50 at 5.5 GHz) still reads within 3 dB of its analytic decay, 2.8 dB short over 30 ns.
 .options method=trap maxord=2
 .control
-set kick_step = 1p
-set kick_stop = 50n
+set kick_step = 10p
+set kick_stop = 42n
 .endc

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from baltrin import measure
+from baltrin import measure, post
 from baltrin.measure import MeasurementError
 from conftest import CASES, ROOT
 
@@ -29,7 +29,7 @@ def test_kick_of_an_rlc_with_q_50_passes_undamped(ngspice):
     result = ngspice(kick_deck(50))
     assert result.returncode == 0, result.stderr
     columns = measure.read_columns(ngspice.folder / "kick.txt")
-    residual = measure.kick_residual(columns["time"], columns["v(out)"], 10e-9)
+    residual = measure.kick_residual(columns["time"], columns["v(out)"], post.KICK_TIME)
     analytic = -20 * 0.4342944819 * 3.14159265 * 5.5e9 * 30e-9 / 50
     print(f"Q 50 reads {residual:.1f} dB against {analytic:.1f} dB")
     assert residual < -40
@@ -41,7 +41,7 @@ def test_kick_of_an_rlc_with_q_minus_200_fails(ngspice):
     assert result.returncode == 0, result.stderr
     columns = measure.read_columns(ngspice.folder / "kick.txt")
     with pytest.raises(MeasurementError):
-        measure.kick_residual(columns["time"], columns["v(out)"], 10e-9)
+        measure.kick_residual(columns["time"], columns["v(out)"], post.KICK_TIME)
 
 
 TRIM_DECK = """* Trim procedure on a stand-in whose response is lowest at code BEST

@@ -5,7 +5,7 @@
 Ltank out 0 {inductance}
 Ctank out 0 {capacitance}
 Rtank out 0 {quality*6.283185307*frequency*inductance}
-Ikick 0 out pulse(0 1m 10n 10p 10p 20p)
+Ikick 0 out pulse(0 1m 2n 10p 10p 20p)
 .control
 set wr_singlescale
 set wr_vecnames
