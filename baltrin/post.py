@@ -42,7 +42,7 @@ STARTUP_RAMP_WINDOW = (10.18e-6, 10.2e-6)
 BUDGET_DEVICES = 10
 
 # step into the loop's gate line of the loop bench
-LOOP_STEP = 10e-9
+LOOP_STEP = 2e-9
 
 
 def data(name):
