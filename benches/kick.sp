@@ -14,10 +14,12 @@ Ikick 0 xlna.xbench.xdut.t pulse(0 0.5m 2n 10p 10p 10p)
 .control
 set wr_singlescale
 set wr_vecnames
-save out
 foreach code 0 7
   alterparam trimcode = $code
   reset
+
+  * Save after reset, since a reset drops an earlier save and the run would then keep every vector.
+  save out
   tran $kick_step $kick_stop 0 $kick_step
   wrdata kick_c{$code}.txt v(out)
   destroy all

@@ -42,6 +42,10 @@ The precharge switches kicked the bypass nodes at the end of the fast-charge win
 
 A save of a device vector such as the footer's ids, given before alterparam and reset, kept returning the last value of the previous run for the whole transient. The loop bench now saves the vector after each reset.
 
+## Every vector kept after reset
+
+The kick and wakeup benches gave `save out` before alterparam and reset, and the reset dropped it, so each transient kept all 1659 vectors of the LNA (520 MB for the wakeup bench at tt, against 117 MB with the save in force). Both benches now save after each reset.
+
 ## Noise figure at the band edge
 
 The noise figure peaked at 4.8 GHz, 5.83 dB at ff_hot on the schematic. The noise budget (Noise budget, band edge) shows the notch leaf giving about half the output noise there: the pair, the tail and Lf's loss all inject into node A through the trap, whose reactance at 4.8 GHz is only about 130 ohm.
