@@ -13,19 +13,25 @@ Xlna src out sup lna_waking
 .control
 set wr_singlescale
 set wr_vecnames
-save out
+
+* A wake-up of up to 200 ns after the edge at 5 ns, then 20 ns for the final gain: 225 ns.
+* 20 ps gives 12.5 points a period of the tone, and the figure is a ratio of the tone's envelope.
 
 * IREF switched on at the enable edge
 alterparam wake = 1
 alterparam switched = 1
 reset
-tran 10p 255n 0 10p
+
+* Save after reset, since a reset drops an earlier save and the run would then keep every vector.
+save out
+tran 20p 225n 0 20p
 wrdata wakeup_switched.txt v(out)
 
 * IREF already on
 alterparam switched = 0
 reset
-tran 10p 255n 0 10p
+save out
+tran 20p 225n 0 20p
 wrdata wakeup_on.txt v(out)
 .endc
 .end
