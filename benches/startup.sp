@@ -34,7 +34,8 @@ set wr_vecnames
 save xlna.xbench.xdut.xnotch.sense
 save xwake.xbench.xdut.xnotch.sense
 save xramp.xbench.xdut.xnotch.sense
-tran 1n 10.2u 0 2n
+* The edge's fast part sets its own steps; the ramp and both windows are near DC, where 10 ns steps suffice.
+tran 1n 10.2u 0 10n
 let tail_held = v(xlna.xbench.xdut.xnotch.sense)
 let tail_edge = v(xwake.xbench.xdut.xnotch.sense)
 let tail_ramp = v(xramp.xbench.xdut.xnotch.sense)
