@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 
 * A wake-up of up to 200 ns after the edge at 5 ns, then 20 ns for the final gain: 225 ns.
-* 20 ps gives 12.5 points a period of the tone, and the figure is a ratio of the tone's envelope.
+* The solver's truncation error sets steps near 13 ps on the 4 GHz tone; the 20 ps limit only bounds them.
 
 * IREF switched on at the enable edge
 alterparam wake = 1
