@@ -106,11 +106,16 @@ test: netlists layout pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-# Every configuration runs, whatever an earlier one gave; the worst status is kept.
+# Every configuration runs, whatever another gave; the worst status is kept. The six run side by side, since each
+# leaf's configuration alone keeps few cores busy and the whole LNA's leaves some idle at its end. Each prints its
+# whole output when it ends.
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; \
-	  signoff run $$config || status=1; echo; done; \
+	@status=0; $(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) --output-sync=target \
+	  $(CONFIGS:signoff/%.toml=signoff-run-%) || status=1; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+signoff-run-%:
+	@echo "signoff run signoff/$*.toml"; status=0; signoff run signoff/$*.toml || status=$$?; echo; exit $$status
 
 clean:
 	rm -rf build
