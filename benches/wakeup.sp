@@ -15,7 +15,8 @@ set wr_singlescale
 set wr_vecnames
 
 * A wake-up of up to 200 ns after the edge at 5 ns, then 20 ns for the final gain: 225 ns.
-* The solver's truncation error sets steps near 13 ps on the 4 GHz tone; the 20 ps limit only bounds them.
+* Steps are held at 10 ps. The solver's own, near 13 ps on the 4 GHz tone, vary with the state and move the
+* envelope by up to 0.02 dB, which moves the figure at ss_cold, where the gain sits at the 1 dB bound.
 
 * IREF switched on at the enable edge
 alterparam wake = 1
@@ -24,14 +25,14 @@ reset
 
 * Save after reset, since a reset drops an earlier save and the run would then keep every vector.
 save out
-tran 20p 225n 0 20p
+tran 10p 225n 0 10p
 wrdata wakeup_switched.txt v(out)
 
 * IREF already on
 alterparam switched = 0
 reset
 save out
-tran 20p 225n 0 20p
+tran 10p 225n 0 10p
 wrdata wakeup_on.txt v(out)
 .endc
 .end

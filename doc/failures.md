@@ -46,6 +46,10 @@ A save of a device vector such as the footer's ids, given before alterparam and 
 
 The kick and wakeup benches gave `save out` before alterparam and reset, and the reset dropped it, so each transient kept all 1659 vectors of the LNA (520 MB for the wakeup bench at tt, against 117 MB with the save in force). Both benches now save after each reset.
 
+## Wake-up figure moved by the solver's step
+
+With the wakeup bench's step limit raised from 10 ps to 20 ps, the solver took its own steps near 13 ps, and the figure at ss_cold moved from 64 ns to 69 ns (tt stayed at 19 ns). At ss_cold the 4 GHz gain sits within 0.01 dB of the 1 dB bound from about 40 ns until the precharge window ends, and the varying step moved the envelope there by 0.015 dB against its final value. The bench now holds 10 ps steps and ends at 225 ns, which gives the same figures as the 255 ns run (`signoff sim` wakeup at tt and ss_cold, extracted).
+
 ## Noise figure at the band edge
 
 The noise figure peaked at 4.8 GHz, 5.83 dB at ff_hot on the schematic. The noise budget (Noise budget, band edge) shows the notch leaf giving about half the output noise there: the pair, the tail and Lf's loss all inject into node A through the trap, whose reactance at 4.8 GHz is only about 130 ohm.
