@@ -7,11 +7,13 @@ Vsupply sup 0 {vdd}
 Xlna src out sup lna_disabled
 
 .control
-save vsupply#branch
 set worst = 0
 foreach code 0 7
   alterparam trimcode = $code
   reset
+
+  * Save after reset, since a reset drops an earlier save.
+  save vsupply#branch
   tran 1n 200n
   meas tran supply_current avg i(vsupply) from=100n to=200n
   let microamps = -supply_current*1e6
