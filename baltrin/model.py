@@ -3,7 +3,9 @@
 import copy
 import json
 import math
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 import skrf
@@ -14,16 +16,53 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 SOURCE_OHMS = 50.0
 
-# Top-level passives as drawn, and the bench around the IP. The model holds its own copy of the
-# design values, so a slip in the netlist shows up as a disagreement with the transistors.
+TOP_LEVEL = Path(__file__).resolve().parents[1] / "design" / "baltrin.spice"
+COIL_INSTANCES = {"ls": "Xls", "ld1": "Xld1", "ld2": "Xld2", "lf": "Xlf"}
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class ModelError(measure.MeasurementError):
+    pass
+
+
+def spice_number(text):
+    """A SPICE value such as 8.5n, 5.5g or 2meg, in SI units."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        raise ModelError(f"not a SPICE number: {text!r}")
+    return float(found.group(1)) * SPICE_SCALES.get(found.group(2), 1.0)
+
+
+def top_level_coils(path=TOP_LEVEL):
+    """Each coil's inductance, design frequency and Q as the top level instantiates it."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read the top level {path}: {error}") from error
+    words = {line.split()[0]: line.split() for line in lines if line.strip() and not line.startswith("*")}
+    coils, quality = {}, set()
+    for name, instance in COIL_INSTANCES.items():
+        if instance not in words or "coil" not in words[instance]:
+            raise ModelError(f"the top level has no coil {instance}")
+        values = dict(word.split("=", 1) for word in words[instance] if "=" in word)
+        if not {"l", "f0", "q"} <= values.keys():
+            raise ModelError(f"{instance} lacks l, f0 or q: {' '.join(words[instance])}")
+        coils[name] = {"henry": spice_number(values["l"]), "design_hz": spice_number(values["f0"])}
+        # a dropped scale letter still reads as a number, so hold each coil to an on-chip range
+        if not (0.1e-9 <= coils[name]["henry"] <= 100e-9 and 0.1e9 <= coils[name]["design_hz"] <= 100e9):
+            raise ModelError(f"{instance} is outside an on-chip coil's range: {' '.join(words[instance])}")
+        quality.add(spice_number(values["q"]))
+    if len(quality) != 1:
+        raise ModelError(f"the top level's coils differ in Q: {sorted(quality)}")
+    return coils, quality.pop()
+
+
+# The coils come from the top level. The model holds its own copy of the other passives and of the
+# bench around the IP, so a slip in their netlist shows up as a disagreement with the transistors.
+COILS, COIL_Q = top_level_coils()
 DESIGN = {
-    "coils": {
-        "ls": {"henry": 8.5e-9, "design_hz": 4e9},
-        "ld1": {"henry": 4e-9, "design_hz": 4e9},
-        "ld2": {"henry": 7e-9, "design_hz": 4e9},
-        "lf": {"henry": 14e-9, "design_hz": 5.5e9},
-    },
-    "coil_q": 10.0,
+    "coils": COILS,
+    "coil_q": COIL_Q,
     "capacitors": {
         "cc": {"w": 26e-6, "l": 26e-6},
         "cout": {"w": 36e-6, "l": 36e-6},
@@ -32,7 +71,7 @@ DESIGN = {
     },
     "resistors": {
         "rd1": {"w": 20e-6, "l": 1.2e-6},
-        "rb": {"w": 1e-6, "l": 1.7e-6},
+        "rb": {"w": 1e-6, "l": 2.5e-6},
     },
     "routes": {"rfin": 10e-15, "a": 8e-15, "t": 4e-15, "b": 6e-15, "g2": 3e-15, "out": 5e-15},
     "bench": {"pad": 100e-15, "mixer_ohms": 2e3, "mixer_farad": 200e-15, "supply_ohms": 0.5,
@@ -45,10 +84,6 @@ NODES = ("rfin", "a", "t", "g2", "b", "out", "rfout", "vdd", "vdd1")
 CODES = range(8)
 BAND = (3.1e9, 4.8e9)
 NOTCH_SWEEP = (4.8e9, 6.5e9)
-
-
-class ModelError(measure.MeasurementError):
-    pass
 
 
 # Elements

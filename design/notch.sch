@@ -352,11 +352,11 @@ T {MS2: W 12u, Ron 60 ohm} 650 245 0 0 0.2 0.2 {}
 C {lab_wire.sym} 680 140 0 0 {name=l4 lab=D2}
 C {sg13g2_pr/rhigh.sym} 760 170 0 0 {name=R2 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 200 0 1 {name=l5 lab=NB2}
-C {sg13g2_pr/cap_cmim.sym} 880 110 0 0 {name=C2A model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 980 110 0 0 {name=C2B model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1080 110 0 0 {name=C2C model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1180 110 0 0 {name=C2D model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X}
-T {C2A to C2D: MSB, four units of 3.6 fF} 900 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 880 110 0 0 {name=C2A model=cap_cmim w=1.35u l=1.35u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 110 0 0 {name=C2B model=cap_cmim w=1.35u l=1.35u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 110 0 0 {name=C2C model=cap_cmim w=1.35u l=1.35u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1180 110 0 0 {name=C2D model=cap_cmim w=1.35u l=1.35u m=1 spiceprefix=X}
+T {C2A to C2D: MSB, four units of 3.0 fF} 900 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 40 400 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 40 700 0 0 {name=l7 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 480 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -370,9 +370,9 @@ T {MS1: W 6u, Ron 120 ohm} 650 645 0 0 0.2 0.2 {}
 C {lab_wire.sym} 680 540 0 0 {name=l10 lab=D1}
 C {sg13g2_pr/rhigh.sym} 760 570 0 0 {name=R1 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 600 0 1 {name=l11 lab=NB1}
-C {sg13g2_pr/cap_cmim.sym} 880 510 0 0 {name=C1A model=cap_cmim w=1.63u l=1.63u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 980 510 0 0 {name=C1B model=cap_cmim w=1.63u l=1.63u m=1 spiceprefix=X}
-T {C1A, C1B: bit 1, two units of 4.2 fF} 900 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 880 510 0 0 {name=C1A model=cap_cmim w=1.48u l=1.48u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 510 0 0 {name=C1B model=cap_cmim w=1.48u l=1.48u m=1 spiceprefix=X}
+T {C1A, C1B: bit 1, two units of 3.55 fF} 900 620 0 0 0.2 0.2 {}
 C {lab_pin.sym} 40 800 0 0 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 880 0 0 {name=MI0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MI0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -386,13 +386,13 @@ weighs as the larger bits} 650 1045 0 0 0.2 0.2 {}
 C {lab_wire.sym} 680 940 0 0 {name=l15 lab=D0}
 C {sg13g2_pr/rhigh.sym} 760 970 0 0 {name=R0 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 1000 0 1 {name=l16 lab=NB0}
-C {sg13g2_pr/cap_cmim.sym} 880 910 0 0 {name=C0 model=cap_cmim w=1.83u l=1.83u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 910 0 0 {name=C0 model=cap_cmim w=1.66u l=1.66u m=1 spiceprefix=X}
 T {R0 to R2: 100 kohm in rhigh, a fifth of the rppd length;
 a long pull-up is a distributed RC on D that costs notch depth} 960 860 0 0 0.2 0.2 {}
-T {C0: LSB 5.3 fF; a step near 90 MHz spans
+T {C0: LSB 4.4 fF; a step near 90 MHz spans
 the corners with two codes to spare} 960 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 1030 0 0 {name=CF model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
-T {CF: fixed 19.4 fF, set on the extracted
+C {sg13g2_pr/cap_cmim.sym} 1280 1030 0 0 {name=CF model=cap_cmim w=2.9u l=2.9u m=1 spiceprefix=X}
+T {CF: fixed 12.8 fF, set on the extracted
 leaf: code 4 at tt, 2 at ss, 6 at ff} 960 1030 0 0 0.2 0.2 {}
 T {Power-down} 1475 50 0 0 0.4 0.4 {layer=4}
 C {lab_pin.sym} 1540 150 0 0 {name=l17 lab=VDD}
@@ -438,7 +438,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1760 0 0 {name=MN2C l=0.6u w=1.6u ng=1 m=1 m
 C {lab_pin.sym} 1160 1760 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1760 0 0 {name=MN2D l=0.6u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 1760 0 1 {name=l37 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1380 1840 0 0 {name=RQ w=1e-6 l=25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1380 1840 0 0 {name=RQ w=1e-6 l=30.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 1330 1810 0 0 {name=l38 lab=SQ}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1440 0 0 {name=MP3 l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1760 0 0 {name=MND l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -450,7 +450,7 @@ MSU4: injects current from VP into VN while the loop is off} -60 1960 0 0 0.2 0.
 T {MP1: L 2u: mirror error from VDS kept small
 MN1: W/L a third of the pair's at its current density, L 0.6u for matching
 MN2A to MN2D: K = 4 units} 560 1960 0 0 0.2 0.2 {}
-T {RQ: 6.5 kohm: k near 0.75 at tt; its path never opens
+T {RQ: 7.9 kohm, scaled with Lf: k near 0.75 at tt; its path never opens
 MP3: copy of the loop current to the tail reference
 MND: three tail units: tail = 16/3 of the loop current at code 0} 1140 1960 0 0 0.2 0.2 {}
 T {Cross-coupled pair across Lf} 1615 870 0 0 0.4 0.4 {layer=4}

@@ -315,3 +315,52 @@ def test_temperature_blend_is_linear_between_the_two_sets():
 def test_the_ideal_lna_has_gain():
     parameters = ideal_parameters()
     assert model.gain_db(parameters, [4e9], 4, 27.0)[0] > 0
+
+
+# the top level's coils
+
+@pytest.mark.parametrize("text, value", [("8.5n", 8.5e-9), ("5.5g", 5.5e9), ("2meg", 2e6), ("2m", 2e-3),
+                                         ("10", 10.0), ("1.2e-6", 1.2e-6), ("36.8u", 36.8e-6), ("100fF", 100e-15)])
+def test_spice_number_reads_its_suffix(text, value):
+    print(f"{text} reads {model.spice_number(text):.4g}")
+    assert model.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "n8", "4..5n", "{ld1}"])
+def test_spice_number_refuses_garbled_text(text):
+    with pytest.raises(MeasurementError):
+        model.spice_number(text)
+
+
+TOP_LEVEL_COILS = """* top level
+Xls RFIN VSS coil l=8.5n f0=4g q=10
+Xld1 VDD1 A coil l=3.6n f0=4g q=10
+Xld2 VDD B coil l=7.5n f0=4g q=10
+Xlf A T coil l=17n f0=5.5g q=10
+"""
+
+
+def test_top_level_coils_are_read_by_instance(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(TOP_LEVEL_COILS)
+    coils, quality = model.top_level_coils(path)
+    print(f"coils {coils}, Q {quality}")
+    assert coils["ld1"]["henry"] == pytest.approx(3.6e-9) and coils["ld2"]["henry"] == pytest.approx(7.5e-9)
+    assert coils["lf"] == {"henry": pytest.approx(17e-9), "design_hz": pytest.approx(5.5e9)}
+    assert quality == 10.0
+
+
+@pytest.mark.parametrize("slip", [("Xlf A T coil l=17n f0=5.5g q=10\n", ""),
+                                  ("Xld2 VDD B coil l=7.5n f0=4g q=10", "Xld2 VDD B coil f0=4g q=10"),
+                                  ("Xls RFIN VSS coil l=8.5n f0=4g q=10", "Xls RFIN VSS coil l=8.5n f0=4g q=12"),
+                                  ("l=3.6n", "l=3.6x")])
+def test_top_level_coils_refuse_a_missing_or_garbled_coil(tmp_path, slip):
+    path = tmp_path / "top.spice"
+    path.write_text(TOP_LEVEL_COILS.replace(*slip))
+    with pytest.raises(MeasurementError):
+        model.top_level_coils(path)
+
+
+def test_top_level_coils_refuse_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        model.top_level_coils(tmp_path / "absent.spice")

@@ -5,7 +5,7 @@ import json
 import numpy as np
 import pytest
 
-from baltrin import measure, plots
+from baltrin import measure, model, plots
 from baltrin.measure import MeasurementError
 from conftest import ROOT
 from test_model import ideal_parameters
@@ -39,8 +39,10 @@ def write_data_set(root):
         for bench in ("sparam", "noise", "trim", "wakeup", "model"):
             write_cells(folder, bench)
         parameters = ideal_parameters()
+        # the bank follows the top level's Lf, so the model's notch stays near 5.5 GHz
+        scale = 14e-9 / model.DESIGN["coils"]["lf"]["henry"]
         for code, entry in enumerate(parameters["notch"]):
-            entry["bank_farad"] = (64 - 2 * code) * 1e-15
+            entry["bank_farad"] = (64 - 2 * code) * 1e-15 * scale
         (folder / "model_parameters.json").write_text(json.dumps(parameters))
         frequency = np.linspace(3.1e9, 4.8e9, 69)
         write_columns(folder / "sparam.txt", ["frequency", "S_1_1", "S_1_1", "S_2_1", "S_2_1"],

@@ -12,13 +12,13 @@ XCdec2 vdd 0 cap_cmim w=70u l=70u m=1
 
 * Node A: Ld1, M1's output and its drain current
 Vaground aground 0 {vdd}
-Xld1 vdd a coil l=4n f0=4g q=10
+Xld1 vdd a coil l=3.6n f0=4g q=10
 Ca a 0 250f
 Ra a aground 2k
 Iac 0 a dc 0 ac 1
 
 * Trap and the block under test
-Xlf a t coil l=14n f0=5.5g q=10
+Xlf a t coil l=17n f0=5.5g q=10
 Ven endrive 0 {vdd}
 Ren endrive eni 1k
 Vtrim2 trim2drive 0 0
@@ -31,11 +31,11 @@ Xdut a t trim2 trim1 trim0 eni vdd 0 notch
 
 * Passive reference: the same trap with the enhancement off, on its own supply
 Vsupp vddp 0 {vdd}
-Xld1p vddp ap coil l=4n f0=4g q=10
+Xld1p vddp ap coil l=3.6n f0=4g q=10
 Cap ap 0 250f
 Rap ap aground 2k
 Iacp 0 ap dc 0 ac 1
-Xlfp ap tp coil l=14n f0=5.5g q=10
+Xlfp ap tp coil l=17n f0=5.5g q=10
 Xpassive ap tp trim2 trim1 trim0 0 vddp 0 notch
 
 * Tail current across the sense resistor, scaled by a bench copy fed 100 uA
