@@ -23,7 +23,7 @@ let cold = ($temp lt 0)
 let low = (supply lt 1.1)
 let high = (supply gt 1.3)
 let typical = (1 - low)*(1 - high)*(1 - hot)*(1 - cold)
-let tail_design = typical*72.9 + low*cold*44.1 + low*hot*69.1 + high*cold*75.9 + high*hot*108.8
+let tail_design = typical*58.5 + low*cold*35.6 + low*hot*55.2 + high*cold*68.7 + high*hot*87.3
 if tail_design > 0
   let tail_ratio = tail_ua/(tail_design*(16 + tail_code)/16)
   echo "tail_ratio = $&tail_ratio"
