@@ -36,7 +36,7 @@ Baltrin is a 3.1 to 4.8 GHz low-noise amplifier for the receiver of a duty-cycle
 | Supply feed assumed by every figure | 0.5 ohm and 0.5 nH from the rail to VDD |
 | Coils | lumped, Q of 10 at their design frequency (4 GHz for Ls, Ld1 and Ld2, 5.5 GHz for Lf) |
 
-Ls (8.5 nH), Ld1 (4 nH), Ld2 (7 nH) and Lf (14 nH) are not part of the drawn core. Each figure below assumes a coil with a series and a parallel loss, each giving a Q of 20 at the design frequency, so that the coil's Q is 10 there and lower on either side. Their loss does not move with temperature. With aluminium's temperature coefficient on the series loss, the loss-referenced bias still held every row that was run (Crossings).
+Ls (8.5 nH), Ld1 (3.6 nH), Ld2 (7 nH) and Lf (17 nH) are not part of the drawn core. Each figure below assumes a coil with a series and a parallel loss, each giving a Q of 20 at the design frequency, so that the coil's Q is 10 there and lower on either side. Their loss does not move with temperature. With aluminium's temperature coefficient on the series loss, the loss-referenced bias still held every row that was run (Crossings).
 
 The follower's and node B's RF currents return through the VDD pin, so with the 0.5 nH feed VDD swings about 1.8 times the RF input voltage at 3.6 GHz (extracted leaves, AC run of the whole LNA at tt). Feed the IP from a rail with low inductance, and keep other sensitive blocks off that branch of the supply.
 

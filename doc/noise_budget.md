@@ -8,20 +8,20 @@ The noise_budget bench runs the trim procedure, then ngspice's `.noise` from 4.7
 
 ## Band edge
 
-Schematic leaves, tail units at L = 2 um with CFOOT, before any leaf was drawn. Shares of the output noise power in percent:
+The kept design has Lf at 17 nH, Ld1 at 3.6 nH and Rb at 2.5 um, with every leaf extracted. The table gives each source's share of the output noise power in percent, from the noise_budget bench at each corner's trimmed code. The device rows add up the bench's entries for each device's fingers in the same run's totals.
 
 | Source | Role | tt | ff_hot | ss_hot |
 |---|---|---|---|---|
-| notch leaf | pair, tail, bank, loop | 52.8 | 52.4 | 43.8 |
-| input_stage leaf with Ls, Ld1 | common-gate device and its coils | 30.8 | 34.0 | 36.9 |
-| gain_stage leaf with Ld2, Rb | cascode and its load | 17.8 | 14.5 | 21.1 |
-| buffer, bias and the rest | | 2.3 | 2.3 | 2.7 |
-| M1 | common-gate device | 23.9 | 26.1 | 29.0 |
-| M2 | cascode's input device | 13.5 | 11.0 | 15.2 |
-| MTB | notch tail, 16 units | 12.2 | 12.5 | 9.0 |
-| M6 | pair device with its drain at T | 11.7 | 12.1 | 10.1 |
-| Lf series and parallel loss | trap coil | 14.3 | 12.2 | 13.0 |
-| M5 | pair device with its drain at A | 4.6 | 4.6 | 3.5 |
-| Ld1 loss | input stage load | 5.2 | 5.7 | 6.1 |
+| notch leaf with Lf | pair, tail, bank, loop and trap coil | 42.3 | 48.1 | 35.6 |
+| input_stage leaf with Ls, Ld1 and Rd1 | common-gate device and its coils | 40.8 | 36.2 | 44.4 |
+| gain_stage leaf with Ld2 and Rb | cascode and its load | 16.6 | 15.7 | 20.7 |
+| buffer, bias and the rest | | 3.8 | 3.7 | 4.5 |
+| M1 | common-gate device | 30.7 | 27.1 | 34.1 |
+| M6 | pair device with its drain at T | 12.3 | 14.7 | 10.9 |
+| MTB, MT0 to MT2 and MND | notch tail units and their reference | 12.3 | 13.8 | 8.4 |
+| M2 | cascode's input device | 12.1 | 11.9 | 14.4 |
+| Lf series and parallel loss | trap coil | 10.9 | 11.3 | 10.4 |
+| Ld1 series and parallel loss | input stage load | 7.6 | 6.6 | 8.1 |
+| M5 | pair device with its drain at A | 3.3 | 3.9 | 2.6 |
 
-What this means for you: half of the band-edge noise enters node A through the trap, whose series reactance at 4.8 GHz is only about 130 ohm. The tail's noise at RF is set by its gm alone, because its gate-source capacitance bypasses any source degeneration at 4.8 GHz; a longer tail unit lowers it until the tail leaves saturation at ss_hot. The noise figure at 3.9 GHz, where the trap is far from resonance, is near 3.1 dB at every corner.
+What this means for you: the trap still brings the pair's, the tail's and Lf's noise into node A through its series reactance at 4.8 GHz. A longer Lf raises that reactance and, with R_q scaled so that k holds, lowers the pair's gm, so the notch leaf's share fell from about half to 36 to 48%. That share, referred to the input, does not depend on node A's impedance. The gain stage's share falls as node A's gain at 4.8 GHz rises, which is what tuning node A toward the upper band edge buys. The tail's noise at RF is set by its gm alone, because its gate-source capacitance bypasses any source degeneration at 4.8 GHz.
