@@ -17,9 +17,9 @@ L 4 1220 480 1220 1460 {dash=8}
 L 4 1220 1460 -60 1460 {dash=8}
 L 4 -60 1460 -60 480 {dash=8}
 L 4 1240 480 2900 480 {dash=8}
-L 4 2900 480 2900 1760 {dash=8}
-L 4 2900 1760 1240 1760 {dash=8}
-L 4 1240 1760 1240 480 {dash=8}
+L 4 2900 480 2900 2180 {dash=8}
+L 4 2900 2180 1240 2180 {dash=8}
+L 4 1240 2180 1240 480 {dash=8}
 N 0 0 1060 0 {lab=VDD}
 N 0 300 1060 300 {lab=VSS}
 N 220 50 220 0 {lab=VDD}
@@ -335,50 +335,6 @@ N 2740 1110 2720 1110 {lab=VDD}
 N 2680 1140 2660 1140 {lab=PG}
 N 2660 1140 2660 1220 {lab=PG}
 N 1480 1220 2660 1220 {lab=PG}
-N 1780 1340 1840 1340 {lab=VSS}
-N 1740 1340 1720 1340 {lab=PREC}
-N 1780 1510 1780 1560 {lab=VSS}
-N 1780 1480 1760 1480 {lab=VSS}
-N 1760 1480 1760 1510 {lab=VSS}
-N 1760 1510 1780 1510 {lab=VSS}
-N 1780 1170 1780 1240 {lab=G1}
-N 1780 1240 1780 1260 {lab=G1}
-N 1780 1260 1780 1310 {lab=G1}
-N 1780 1240 1880 1240 {lab=G1}
-N 1780 1260 1920 1260 {lab=G1}
-N 1920 1260 1920 1480 {lab=G1}
-N 1920 1480 1820 1480 {lab=G1}
-N 1780 1370 1780 1450 {lab=X1}
-N 2280 1340 2340 1340 {lab=VSS}
-N 2240 1340 2220 1340 {lab=PREC}
-N 2280 1510 2280 1560 {lab=VSS}
-N 2280 1480 2300 1480 {lab=VSS}
-N 2300 1480 2300 1510 {lab=VSS}
-N 2300 1510 2280 1510 {lab=VSS}
-N 2280 1170 2280 1240 {lab=G2}
-N 2280 1240 2280 1260 {lab=G2}
-N 2280 1260 2280 1310 {lab=G2}
-N 2280 1240 2380 1240 {lab=G2}
-N 2280 1260 2140 1260 {lab=G2}
-N 2140 1320 2140 1480 {lab=GC2}
-N 2140 1480 2240 1480 {lab=GC2}
-N 2140 1400 2060 1400 {lab=GC2}
-N 2060 1460 2060 1560 {lab=VSS}
-N 2280 1370 2280 1450 {lab=X2}
-N 2720 1340 2780 1340 {lab=VSS}
-N 2720 1170 2720 1240 {lab=GO}
-N 2720 1240 2720 1260 {lab=GO}
-N 2720 1260 2720 1310 {lab=GO}
-N 2720 1240 2820 1240 {lab=GO}
-N 2680 1340 2640 1340 {lab=GO}
-N 2640 1340 2640 1260 {lab=GO}
-N 2640 1260 2720 1260 {lab=GO}
-N 2720 1510 2720 1560 {lab=VSS}
-N 2720 1480 2740 1480 {lab=VSS}
-N 2740 1480 2740 1510 {lab=VSS}
-N 2740 1510 2720 1510 {lab=VSS}
-N 2680 1480 2640 1480 {lab=PREC}
-N 2720 1370 2720 1450 {lab=XO}
 C {iopin.sym} 0 940 0 1 {name=p1 lab=IREF}
 C {iopin.sym} 0 140 0 1 {name=p2 lab=EN}
 C {iopin.sym} 800 140 0 0 {name=p3 lab=ENI}
@@ -502,17 +458,19 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2140 890 0 0 {name=MNB l=0.13u w=3u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 890 0 1 {name=MNA l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2440 890 0 1 {name=l44 lab=ENB}
 C {lab_wire.sym} 2040 780 0 0 {name=l45 lab=DLY}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2540 720 0 0 {name=MPI8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2540 840 0 0 {name=MNI8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 720 0 0 {name=MPI8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 840 0 0 {name=MNI8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 2440 840 0 0 {name=l46 lab=PRE}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 720 0 0 {name=MPI9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 840 0 0 {name=MNI9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 2620 780 0 0 {name=l47 lab=PREB}
 C {lab_pin.sym} 2820 780 0 1 {name=l48 lab=PREC}
 T {RD: about 53 kohm, with CD the window; CD: 0.6 pF, window about 30 ns. MRD resets the delay node.} 1260 560 0 0 0.2 0.2 {}
-T {MNI5: strong PMOS trips near VDD-Vtp, offsets the RC corners} 1720 590 0 0 0.2 0.2 {}
+T {MNI5: strong PMOS, trips near 0.6 VDD at every corner} 1720 590 0 0 0.2 0.2 {}
 T {MNA: NOR of ENB and DLY,
 PRE marks the window} 2120 970 0 0 0.2 0.2 {}
+T {MNI8, MPI8: 2u/6u, so that PREB turns the
+clamps off as MPUG turns the sources off} 2440 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1340 1060 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1340 1560 0 0 {name=l50 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1140 0 0 {name=MPUG l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -525,37 +483,124 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1140 0 0 {name=MPP1 l=0.5u w=28u ng=14 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 2260 1140 0 0 {name=MPP2 l=0.5u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1140 0 0 {name=MPPO l=0.5u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_wire.sym} 1600 1220 0 0 {name=l55 lab=PG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1340 0 0 {name=MS1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 1340 0 1 {name=l56 lab=VSS}
-C {lab_pin.sym} 1720 1340 0 0 {name=l57 lab=PREC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1480 0 1 {name=MC1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 1410 0 1 {name=l58 lab=X1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2260 1340 0 0 {name=MS2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2340 1340 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 2220 1340 0 0 {name=l60 lab=PREC}
+T {MTG: ties the source gates to the line
+during the window
+MPUG: then parks them at VDD, no drain switch} 1340 1590 0 0 0.2 0.2 {}
+N 1780 1170 1780 1240 {lab=G1}
+N 1780 1240 1880 1240 {lab=G1}
+N 1780 1240 1780 1450 {lab=G1}
+N 2280 1170 2280 1240 {lab=G2}
+N 2280 1240 2380 1240 {lab=G2}
+N 2280 1240 2280 1260 {lab=G2}
+N 2280 1260 2280 1450 {lab=G2}
+N 2280 1260 2140 1260 {lab=G2}
+N 2720 1170 2720 1240 {lab=GO}
+N 2720 1240 2820 1240 {lab=GO}
+N 2720 1240 2720 1390 {lab=GO}
+N 1780 1510 1780 1560 {lab=VSS}
+N 1780 1480 1800 1480 {lab=VSS}
+N 1800 1480 1800 1510 {lab=VSS}
+N 1800 1510 1780 1510 {lab=VSS}
+N 1740 1480 1720 1480 {lab=GC1}
+N 2280 1510 2280 1560 {lab=VSS}
+N 2280 1480 2300 1480 {lab=VSS}
+N 2300 1480 2300 1510 {lab=VSS}
+N 2300 1510 2280 1510 {lab=VSS}
+N 2240 1480 2220 1480 {lab=GC2}
+N 2140 1320 2140 1340 {lab=GN2}
+N 2060 1460 2060 1560 {lab=VSS}
+N 2060 1400 2060 1380 {lab=GC2}
+N 2720 1420 2760 1420 {lab=VSS}
+N 2720 1450 2750 1450 {lab=XO}
+N 2680 1420 2660 1420 {lab=GCO}
+N 2720 1510 2720 1560 {lab=VSS}
+N 2720 1480 2740 1480 {lab=VSS}
+N 2740 1480 2740 1510 {lab=VSS}
+N 2740 1510 2720 1510 {lab=VSS}
+N 2680 1480 2660 1480 {lab=ENI}
+N 1580 1760 1600 1760 {lab=VSS}
+N 1700 1760 1720 1760 {lab=VDD}
+N 1840 1760 1860 1760 {lab=VSS}
+N 2080 1760 2100 1760 {lab=VSS}
+N 2200 1760 2220 1760 {lab=VDD}
+N 2340 1760 2360 1760 {lab=VSS}
+N 2520 1760 2540 1760 {lab=VSS}
+N 2640 1760 2660 1760 {lab=VDD}
+N 2780 1760 2800 1760 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1480 0 0 {name=MC1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1480 0 0 {name=l101 lab=GC1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 1480 0 0 {name=MC2 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2140 1290 0 0 {name=RC2 w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2220 1480 0 0 {name=l102 lab=GC2}
+C {sg13g2_pr/rppd.sym} 2140 1290 0 0 {name=RC2 w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2140 1340 0 0 {name=l103 lab=GN2}
 C {sg13g2_pr/cap_cmim.sym} 2060 1430 0 0 {name=CC2 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_wire.sym} 2100 1400 0 0 {name=l61 lab=GC2}
-C {lab_pin.sym} 2280 1410 0 1 {name=l62 lab=X2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1340 0 0 {name=MCO l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2780 1340 0 1 {name=l63 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1480 0 0 {name=MFCO l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2640 1480 0 0 {name=l64 lab=PREC}
-C {lab_pin.sym} 2720 1410 0 1 {name=l65 lab=XO}
+C {lab_pin.sym} 2060 1380 0 0 {name=l104 lab=GC2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1420 0 0 {name=MCO l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2760 1420 0 1 {name=l105 lab=VSS}
+C {lab_pin.sym} 2660 1420 0 0 {name=l106 lab=GCO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1480 0 0 {name=MFCO l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 1480 0 0 {name=l107 lab=ENI}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1760 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1730 0 1 {name=l108 lab=G1}
+C {lab_pin.sym} 1540 1760 0 0 {name=l109 lab=PREC}
+C {lab_pin.sym} 1580 1790 0 1 {name=l110 lab=GC1}
+C {lab_pin.sym} 1600 1760 0 1 {name=l111 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1760 0 0 {name=MSP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1730 0 1 {name=l112 lab=G1}
+C {lab_pin.sym} 1660 1760 0 0 {name=l113 lab=PREB}
+C {lab_pin.sym} 1700 1790 0 1 {name=l114 lab=GC1}
+C {lab_pin.sym} 1720 1760 0 1 {name=l115 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1760 0 0 {name=MK1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 1730 0 1 {name=l116 lab=GC1}
+C {lab_pin.sym} 1800 1760 0 0 {name=l117 lab=PREB}
+C {lab_pin.sym} 1840 1790 0 1 {name=l118 lab=VSS}
+C {lab_pin.sym} 1860 1760 0 1 {name=l119 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 1760 0 0 {name=MS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 1730 0 1 {name=l120 lab=GN2}
+C {lab_pin.sym} 2040 1760 0 0 {name=l121 lab=PREC}
+C {lab_pin.sym} 2080 1790 0 1 {name=l122 lab=GC2}
+C {lab_pin.sym} 2100 1760 0 1 {name=l123 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 1760 0 0 {name=MSP2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2200 1730 0 1 {name=l124 lab=GN2}
+C {lab_pin.sym} 2160 1760 0 0 {name=l125 lab=PREB}
+C {lab_pin.sym} 2200 1790 0 1 {name=l126 lab=GC2}
+C {lab_pin.sym} 2220 1760 0 1 {name=l127 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1760 0 0 {name=MK2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2340 1730 0 1 {name=l128 lab=GC2}
+C {lab_pin.sym} 2300 1760 0 0 {name=l129 lab=PREB}
+C {lab_pin.sym} 2340 1790 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 2360 1760 0 1 {name=l131 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1760 0 0 {name=MSO l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 1730 0 1 {name=l132 lab=GO}
+C {lab_pin.sym} 2480 1760 0 0 {name=l133 lab=PREC}
+C {lab_pin.sym} 2520 1790 0 1 {name=l134 lab=GCO}
+C {lab_pin.sym} 2540 1760 0 1 {name=l135 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2620 1760 0 0 {name=MSPO l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2640 1730 0 1 {name=l136 lab=GO}
+C {lab_pin.sym} 2600 1760 0 0 {name=l137 lab=PREB}
+C {lab_pin.sym} 2640 1790 0 1 {name=l138 lab=GCO}
+C {lab_pin.sym} 2660 1760 0 1 {name=l139 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 1760 0 0 {name=MKO l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 1730 0 1 {name=l140 lab=GCO}
+C {lab_pin.sym} 2740 1760 0 0 {name=l141 lab=PREB}
+C {lab_pin.sym} 2780 1790 0 1 {name=l142 lab=VSS}
+C {lab_pin.sym} 2800 1760 0 1 {name=l143 lab=VSS}
 T {MTG: ties the source gates to the line
 during the window
 MPUG: then parks them at VDD, no drain switch} 1340 1590 0 0 0.2 0.2 {}
 T {MPP1: 14 units, 175 uA
-MS1: wide, so the clamp keeps
-its drain voltage
-MC1: two fingers of M1 at 2x current} 1720 1590 0 0 0.2 0.2 {}
+MC1: two fingers of M1 at 2x current,
+source at VSS and drain on G1, as MR1} 1720 1590 0 0 0.2 0.2 {}
 T {MPP2: 6 units, 75 uA
-MC2: one finger of M2 at 1x current
-RC2, CC2: 10 kohm and 54 fF, a 0.6 ns low-pass into the
-clamp's gate. The clamp then holds G2 at DC but no
-longer loads the 4 GHz signal there, which took 0.7 dB
-of gain until the precharge window ended.} 2020 1590 0 0 0.2 0.2 {}
+MC2: one finger of M2 at 1x current, as MR2
+RC2, CC2: 5 kohm and 54 fF, a 0.3 ns low-pass, so
+the clamp holds G2 at DC but hardly loads the 4 GHz signal} 2020 1590 0 0 0.2 0.2 {}
 T {MPPO: 6 units, 75 uA
-MCO: one sink finger at 1x current
-MFCO: one footer finger, gated by PREC} 2560 1590 0 0 0.2 0.2 {}
+MCO, MFCO: one sink finger over one
+footer finger, as MRO over MFO} 2560 1590 0 0 0.2 0.2 {}
+T {Each clamp is a replica at the same density and drain voltage, with nothing in series:
+it holds its node at the replica's level at every corner, so the end of the window moves no node.
+MS, MSP: the clamp's gate joins its node through a transmission gate while PRE is high;
+the NMOS passes the low levels, the PMOS the high ones at ss_cold. MSP2 is 8u so that MC2's gate keeps up.
+MK: pulls the clamp's gate to VSS after the window; a gate switch carries no current, so no drop.} 1340 1880 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2750 1450 0 1 {name=l151 lab=XO}

@@ -7,11 +7,13 @@ from common import (CONTACT, GATE_BAR, GATE_GAP, PAD, ROW_GAP, SPACING, TRACK, T
 
 # Device sizes, as in the schematic (um)
 LOGIC_LENGTH = 0.13
-INVERTER_NMOS_WIDTH = 1.0           # MNI1-MNI4, MNI6, MNI8
-INVERTER_PMOS_WIDTH = 2.0           # MPI1-MPI3, MPI6, MPI8
+INVERTER_NMOS_WIDTH = 1.0           # MNI1-MNI4, MNI6
+INVERTER_PMOS_WIDTH = 2.0           # MPI1-MPI3, MPI6
 VCAS_PMOS_WIDTH = 4.0               # MPI4
 TRIP_NMOS_WIDTH = 0.3               # MNI5
 TRIP_PMOS_WIDTH = 4.0               # MPI5
+PREB_NMOS_WIDTH = 2.0               # MNI8
+PREB_PMOS_WIDTH = 6.0               # MPI8
 PREC_NMOS_WIDTH = 2.0               # MNI9
 PREC_PMOS_WIDTH = 4.0               # MPI9
 NOR_NMOS_WIDTH = 3.0                # MNA, MNB
@@ -33,14 +35,17 @@ MR2_WIDTH = 3.5
 MRO_WIDTH = 5.0
 MFO_WIDTH = 5.0
 MC1_WIDTH, MC1_FINGERS = 8.0, 2
-MS1_WIDTH, MS1_FINGERS = 16.0, 4
 MC2_WIDTH = 3.5
-MS2_WIDTH, MS2_FINGERS = 8.0, 2
 MCO_WIDTH = 5.0
-MFCO_WIDTH = 10.0
+MFCO_WIDTH = 5.0
+PASS_NMOS_WIDTH = 1.0               # MS1, MSO
+PASS_NMOS_G2_WIDTH = 2.0            # MS2
+PASS_PMOS_WIDTH = 2.0               # MSP1, MSPO
+PASS_PMOS_G2_WIDTH = 8.0            # MSP2
+CLAMP_OFF_WIDTH = 1.0               # MK1, MK2, MKO
 RD_WIDTH, RD_LENGTH = 0.5, 100.0
 RD_SEGMENTS = 10
-RC2_WIDTH, RC2_LENGTH = 0.5, 20.0
+RC2_WIDTH, RC2_LENGTH = 0.5, 10.0
 RC2_SEGMENTS = 2
 CD_SIDE = 20.0
 CC2_SIDE = 6.0
@@ -254,18 +259,23 @@ LOGIC_COLUMNS = [
     ((INVERTER_NMOS_WIDTH, ["VSS", "DLY"], "DLYB"), (INVERTER_PMOS_WIDTH, ["VDD", "DLY"], "DLYB")),    # MNI6 MPI6
     ((NOR_NMOS_WIDTH, ["VSS", "PRE"], "ENB"), (NOR_PMOS_WIDTH, ["VDD", "NA"], "ENB")),                 # MNA MPA
     ((NOR_NMOS_WIDTH, ["VSS", "PRE"], "DLY"), (NOR_PMOS_WIDTH, ["NA", "PRE"], "DLY")),                 # MNB MPB
-    ((INVERTER_NMOS_WIDTH, ["VSS", "PREB"], "PRE"), (INVERTER_PMOS_WIDTH, ["VDD", "PREB"], "PRE")),    # MNI8 MPI8
+    ((PREB_NMOS_WIDTH, ["VSS", "PREB"], "PRE"), (PREB_PMOS_WIDTH, ["VDD", "PREB"], "PRE")),            # MNI8 MPI8
     ((PREC_NMOS_WIDTH, ["VSS", "PREC"], "PREB"), (PREC_PMOS_WIDTH, ["VDD", "PREC"], "PREB")),          # MNI9 MPI9
     ((GATE_SWITCH_WIDTH, ["PL", "PG"], "PRE"), (GATE_PULL_UP_WIDTH, ["VDD", "PG"], "PRE")),            # MTG MPUG
+    ((CLAMP_OFF_WIDTH, ["VSS", "GC1"], "PREB"), (PASS_PMOS_WIDTH, ["G1", "GC1"], "PREB")),             # MK1 MSP1
+    ((CLAMP_OFF_WIDTH, ["VSS", "GC2"], "PREB"), (PASS_PMOS_G2_WIDTH, ["GN2", "GC2"], "PREB")),         # MK2 MSP2
+    ((CLAMP_OFF_WIDTH, ["VSS", "GCO"], "PREB"), (PASS_PMOS_WIDTH, ["GO", "GCO"], "PREB")),             # MKO MSPO
 ]
 # Track order keeps the mirror line PL, ENI and VCAS away from the nets that switch at the end of the precharge
 # window (D, DLYB, DLY, PRE, PREB, PREC and PG): a kick on PL shows as a gain step.
-LOGIC_LOWER = ["VSS", "PL", "ENB", "ENP", "VCAS", "ENI", "D", "DLYB", "DLY", "PRE", "PREB", "PG", "PREC"]
+LOGIC_LOWER = ["VSS", "PL", "ENB", "ENP", "VCAS", "ENI", "D", "DLYB", "DLY", "PRE", "PREB", "PG", "PREC", "GC1", "GC2",
+               "GCO"]
 LOGIC_MIDDLE = ["EN", "ENB", "D", "DLYB", "DLY", "PRE", "PREB"]
-LOGIC_UPPER = ["VDD", "ENB", "ENP", "VCAS", "ENI", "DLYB", "DLY", "NA", "PRE", "PREB", "PG", "PREC"]
-# Nets joined on Metal4 at the gate of one column, numbered from the left, rather than on a lane: PREC must fall
-# no later than PG rises at the end of the window, or the clamps pull G1 and GO down while the sources are
-# already off; long tracks on PRE, PREB and PREC delayed it enough for a 1 dB gain step.
+LOGIC_UPPER = ["VDD", "ENB", "ENP", "VCAS", "ENI", "DLYB", "DLY", "NA", "PRE", "PREB", "PG", "PREC", "GC1", "GC2",
+               "GCO", "G1", "GN2", "GO"]
+# Nets joined on Metal4 at the gate of one column, numbered from the left, rather than on a lane: PREB must rise
+# as PG rises at the end of the window, or the clamps pull G1, G2 and GO down while the sources are already off;
+# long tracks on PRE, PREB and PREC delayed it enough for a 1 dB gain step.
 LOCAL_LINKS = {"VCAS": 3, "D": 4, "DLYB": 5, "DLY": 6, "PRE": 8, "PREB": 9, "PREC": 10, "PG": 11}
 
 
@@ -328,29 +338,30 @@ MIRROR_ROW = [
     ("MN1", MN1_WIDTH, MIRROR_LENGTH, MN1_FINGERS, ["NF1", "PL", "NF1", "PL", "NF1", "PL"], None),
     ("tie", None),
     ("MR1", MR1_WIDTH, LOGIC_LENGTH, 1, ["R1", "VSS"], None),
-    ("MC1", MC1_WIDTH, LOGIC_LENGTH, MC1_FINGERS, ["VSS", "X1", "VSS"], "G1"),
-    ("MS1", MS1_WIDTH, LOGIC_LENGTH, MS1_FINGERS, ["X1", "G1", "X1", "G1", "X1"], "PREC"),
+    ("MC1", MC1_WIDTH, LOGIC_LENGTH, MC1_FINGERS, ["VSS", "G1", "VSS"], "GC1"),
+    ("MS1", PASS_NMOS_WIDTH, LOGIC_LENGTH, 1, ["G1", "GC1"], "PREC"),
     ("MPDR1", PULL_DOWN_WIDTH, LOGIC_LENGTH, 1, ["VSS", "R1"], "ENB"),
     ("MPDG1", PULL_DOWN_WIDTH, LOGIC_LENGTH, 1, ["VSS", "G1"], "ENB"),
     ("MR2", MR2_WIDTH, LOGIC_LENGTH, 1, ["R2", "VSS"], None),
-    ("MC2", MC2_WIDTH, LOGIC_LENGTH, 1, ["VSS", "X2"], "GC2"),
-    ("MS2", MS2_WIDTH, LOGIC_LENGTH, MS2_FINGERS, ["X2", "G2", "X2"], "PREC"),
+    ("MC2", MC2_WIDTH, LOGIC_LENGTH, 1, ["VSS", "G2"], "GC2"),
+    ("MS2", PASS_NMOS_G2_WIDTH, LOGIC_LENGTH, 1, ["GN2", "GC2"], "PREC"),
     ("MPDR2", PULL_DOWN_WIDTH, LOGIC_LENGTH, 1, ["VSS", "R2"], "ENB"),
     ("MPDG2", PULL_DOWN_WIDTH, LOGIC_LENGTH, 1, ["VSS", "G2"], "ENB"),
     ("tie", None),
     ("MRO", MRO_WIDTH, LOGIC_LENGTH, 1, ["RO", "SO"], None),
     ("MFO", MFO_WIDTH, LOGIC_LENGTH, 1, ["SO", "VSS"], "ENI"),
-    ("MCO", MCO_WIDTH, LOGIC_LENGTH, 1, ["GO", "XO"], None),
-    ("MFCO", MFCO_WIDTH, LOGIC_LENGTH, 1, ["XO", "VSS"], "PREC"),
+    ("MCO", MCO_WIDTH, LOGIC_LENGTH, 1, ["GO", "XO"], "GCO"),
+    ("MFCO", MFCO_WIDTH, LOGIC_LENGTH, 1, ["XO", "VSS"], "ENI"),
+    ("MSO", PASS_NMOS_WIDTH, LOGIC_LENGTH, 1, ["GO", "GCO"], "PREC"),
     ("MPDRO", PULL_DOWN_WIDTH, LOGIC_LENGTH, 1, ["VSS", "RO"], "ENB"),
     ("MPDGO", PULL_DOWN_WIDTH, LOGIC_LENGTH, 1, ["VSS", "GO"], "ENB"),
 ]
 # the tied strip of each diode
-DIODES = {"MN0": 1, "MR1": 0, "MR2": 0, "MRO": 0, "MCO": 0}
-# the local nets NF0, X1, X2, SO and XO follow each other along one track
-MIRROR_LOWER = ["VSS", "IREF", "PL", "R1", "G1", "R2", "G2", "RO", "GO", "GC2", ("NF0", "X1", "X2", "SO", "XO"),
-                "NF1"]
-MIRROR_MIDDLE = ["PREC", "ENB", "ENI", "G1", "GC2", "ENP"]
+DIODES = {"MN0": 1, "MR1": 0, "MR2": 0, "MRO": 0}
+# the local nets NF0, SO and XO follow each other along one track
+MIRROR_LOWER = ["VSS", "IREF", "PL", "R1", "G1", "R2", "G2", "RO", "GO", "GN2", "GC1", "GC2", "GCO",
+                ("NF0", "SO", "XO"), "NF1"]
+MIRROR_MIDDLE = ["PREC", "ENB", "ENI", "GC1", "GC2", "GCO", "ENP"]
 # PMOS drains: the PL row's below VDD, the PG row's above it, so that their Metal2 drops never meet
 SOURCE_CHANNEL = ["R1", "R2", "RO", "PL", "VDD", "G1", "G2", "GO"]
 SOURCE_UPPER = ["PG"]
@@ -423,9 +434,9 @@ def mirror(drawing, y0):
     iref = bar([(mn0, None), (mn1, None)], +1, max(mn0.top, mn1.top), "IREF")
     mn0.tie(DIODES["MN0"], iref)
 
-    # RC2 from G2 to GC2 and CC2 from GC2 to VSS, right of the NMOS row on the lower channel
+    # RC2 from G2 to GN2 and CC2 from GC2 to VSS, right of the NMOS row on the lower channel
     rc2_right, _ = resistor(drawing, row_right + 1.5, lower_top + 1.0, RC2_WIDTH, RC2_LENGTH, RC2_SEGMENTS,
-                            ("G2", "GC2"), lower)
+                            ("G2", "GN2"), lower)
     cc2_x = rc2_right + 1.5 + MIM_MARGIN + 0.6 + TOP_WIDTH
     right = mim(drawing, cc2_x, lower_top + 1.5, CC2_SIDE, "GC2", "VSS", lower)
 
@@ -472,7 +483,8 @@ def mirror(drawing, y0):
 
 # Lanes on Metal4 left of both blocks for the other nets that more than one channel holds: PL between supplies,
 # the RF node G2 between the bypassed G1 and GO, a second VSS lane between the bias nets and the enables
-LANES = ["VSS", "PL", "VDD", "R1", "R2", "RO", "GC2", "G1", "G2", "GO", "VSS", "ENB", "ENP", "ENI"]
+LANES = ["VSS", "PL", "VDD", "R1", "R2", "RO", "GC1", "GC2", "GCO", "GN2", "G1", "G2", "GO", "VSS", "ENB", "ENP",
+         "ENI"]
 # Ports on Metal3 at the cell's left edge: the channel and net
 PORTS = [("logic", "middle", "EN"), ("logic", "lower", "ENI"), ("logic", "lower", "VCAS"),
          ("logic", "lower", "VSS"), ("logic", "upper", "VDD"), ("mirror", "lower", "IREF"),
