@@ -84,7 +84,7 @@ The noise figure misses its limit at ss_hot and ff_hot above about 4.75 GHz, whe
 
 The two-tone compresses in the output follower, whose output intercept stays near +1.6 dBm, so the input intercept falls with the gain at 4 GHz. No top-level change traded gain for intercept without costing notch depth or the noise figure (Linearity).
 
-The wake-up figure at ss_cold is set by the end of the precharge window, not by the turn-on: the gain is within 1 dB about 25 ns after the edge, but it sits about 1 dB above its final value until the window's clamps release near 68 ns (see the wake-up curve).
+The precharge window ends on the one-shot's timer, and by then each bypass node already sits at its final level: its clamp is a copy of its feed's replica diode at the same current density and drain voltage, switched at its gate rather than in its current path, so the release moves no node. The later, smaller fall of the gain at the slow corners (see the wake-up curve) is the notch's enhancement loop starting up, not the precharge.
 
 ## Model
 

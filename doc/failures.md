@@ -38,6 +38,23 @@ Short-channel mirrors in the bias block copied with channel-length modulation er
 
 The precharge switches kicked the bypass nodes at the end of the fast-charge window. Their gates now switch instead of their drains, and the clamp drain switch is 16 um.
 
+## Precharge clamps above the replicas' level
+
+During the precharge window the 4 GHz gain sat about 1 dB above its final value (1.2 dB at ss_cold), and wake-up was 64 ns at ss_cold (`signoff sim signoff/baltrin.toml wakeup --corner ss_cold --samples 0`, extracted). Two causes were found in runs of the wakeup bench's deck with every node saved (ngspice, extracted leaves, tone off).
+
+- The clamp switches of G1 and G2 sat in the clamps' drains with their gates at VDD. At ss_cold MS1 dropped 0.26 V, so MC1 ran at a lower drain voltage than its replica MR1 and held G1 10 mV above R1; G2 sat 5 to 10 mV high and GO 5 mV low, since MFCO was twice as wide as the replica's footer MFO. Near the operating point the gain moves about 0.1 dB per mV on G1 and G2 together.
+- The rest of the excess is the notch leaf's loop starting up. At ss_cold its tail gate line stays low until about 60 ns after the edge, and the gain falls by about 0.8 dB between 65 and 80 ns after the edge as the pair's tail turns on. The window itself ends about 38 ns after the edge at ss_cold and 32 ns at tt (extracted bias leaf); the step near 68 ns is the loop, not the window.
+
+Attempts on the clamps, each run on the schematic bias leaf with the other leaves extracted (ngspice on the wakeup bench's deck, tone off unless a gain is given):
+
+- Attempt 1: the switches moved under the clamps' sources, with footers of the same density under the replicas MR1 and MR2. The window level then equalled the final level, but the footers' 8 mV drop raised R1 and R2 with it, and the final gain by 1.0 dB at ss_cold and 0.9 dB at tt. Taken back.
+- Attempt 2: footers four times wider (32 um under the replicas, 64 um and 32 um under the clamps), for a 2 mV drop. At the window's end each clamp went on conducting into its footer's drain until that node rose by about 0.3 V, and took the charge from its bypass node: G1 fell 12 to 15 mV, G2 5 to 9 mV and GO 9 to 10 mV at every corner. Taken back.
+- Attempt 3: no switch in the clamp's path; its gate joins the node through an NMOS switch while the window is open and is pulled to VSS after it. At ss_cold the NMOS passes no more than about 0.63 V, so the clamps never reached their level and G1 and G2 rose to 0.80 and 0.90 V. The switch is now a transmission gate (MS and MSP).
+- Attempt 4: the transmission gate with RC2 at 10 kohm. At ss_cold MC2's gate lagged behind G2 through RC2, CC2 and the gate, so G2 overshot by 44 mV and the gain by 1.7 dB, and wake-up was 27 ns. RC2 is now 5 kohm and MSP2 8 um: G2 overshoots by under 1 mV.
+- Attempt 5: with PREB from a 2 um/1 um inverter the clamps turned off later than the sources at the slow corners, and GO fell 10 mV and G1 5 mV at the window's end at ss_cold. MPI8 and MNI8 are now 6 um and 2 um: every node stays within 5 mV of its final level across the window's end at every corner, and within 2 mV 10 ns later.
+
+With the drawn leaf, wake-up is 19 ns at tt, 23 ns at ss_cold, 21 ns at ss_hot, 19 ns at ff_cold and 16 ns at ff_hot, the same with IREF switched and already on (`signoff sim signoff/baltrin.toml wakeup --corner C --samples 0`, extracted). The largest later change of the gain between 2 ns windows is 0.36 dB at tt, 0.27 dB at ss_cold, 0.19 dB at ss_hot and ff_hot and 0.01 dB at ff_cold. At tt and ss_cold it is the notch loop's start-up, 35 ns and 68 ns after the edge, and the 0.3 dB design target stays missed at tt until that loop starts sooner. With a stronger start-up in a trial copy of the notch schematic (MSU1 0.3 um by 1 um, MSU2 and MSU4 2 um; the loop's final levels unchanged at tt, ss_cold and ff_hot), the gain change fell to 0.14 dB at tt with wake-up at 20 ns; at ss_cold it was 0.31 dB, set by a dip of about 0.25 dB at the end of the precharge window, where the clamps still turn off about 0.1 ns after the sources (ngspice on the wakeup bench's deck, drawn bias leaf, IREF switched).
+
 ## Frozen device vector after reset
 
 A save of a device vector such as the footer's ids, given before alterparam and reset, kept returning the last value of the previous run for the whole transient. The loop bench now saves the vector after each reset.
