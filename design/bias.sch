@@ -465,8 +465,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2720 720 0 0 {name=MPI9 l=0.13u w=4u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 840 0 0 {name=MNI9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 2620 780 0 0 {name=l47 lab=PREB}
 C {lab_pin.sym} 2820 780 0 1 {name=l48 lab=PREC}
-T {RD: about 53 kohm, with CD the window; CD: 0.6 pF, window about 30 ns. MRD resets the delay node.} 1260 560 0 0 0.2 0.2 {}
-T {MNI5: strong PMOS, trips near 0.6 VDD at every corner} 1720 590 0 0 0.2 0.2 {}
+T {RD: about 53 kohm, with CD the window; CD: 0.6 pF, window 25 to 38 ns over the corners. MRD resets the delay node.} 1260 560 0 0 0.2 0.2 {}
+T {MNI5: strong PMOS, trips at 0.6 to 0.66 VDD over the corners} 1720 590 0 0 0.2 0.2 {}
 T {MNA: NOR of ENB and DLY,
 PRE marks the window} 2120 970 0 0 0.2 0.2 {}
 T {MNI8, MPI8: 2u/6u, so that PREB turns the
