@@ -79,11 +79,11 @@ The 5.5 dB limit was then met on the schematic at every corner, but the 5.2 dB d
 
 Two findings for the next attempt. The band-edge figure moves about 0.5 dB per trim code at ff_hot, because it depends on how far below 5.5 GHz the trimmed notch lands; the bank's step is now near 90 MHz, which the corner spread needs. A longer trap coil lowers the pair's gm and its noise for the same enhancement: with Lf at 17 nH, the bank and R_q scaled with it and the notch near 5.5 GHz, the schematic gave 4.55 dB at tt against 5.0 dB, at a cost of about 1.5 dB of notch depth and with the function row at 20.7 dB at ss_hot (`signoff sim` noise, trim and function on a copy of the project).
 
-The next three attempts were made with every leaf extracted. Their figures, with the other rows that each one moves, are in the trade table of the noise budget (Noise budget, band-edge candidates).
+The next three attempts were made with every leaf extracted. Their figures, with the other rows that each one moves, are in the trade table of the noise budget (Noise budget, Band-edge candidates).
 
-- Attempt 4: Lf from 14 to 17 nH, with the notch leaf's bank units at 0.82 of their area, CF from 19.4 to 12.8 fF and R_q from 25 to 30.4 um, so that k and the codes hold (2 at ss, 4 at tt, 6 at ff). The noise figure fell to 5.32 dB at ff_hot, 5.09 dB at ss_hot and 4.48 dB at tt, but the signal-to-interferer improvement fell to 20.06 dB at ss_hot and 20.75 dB at tt, too close to its 20 dB limit (`signoff sim` noise, trim and function at each corner).
-- Attempt 5: attempt 4 with node A tuned up and node B down, Ld1 at 3.7 nH, Ld2 at 8 nH and Rb at 2.5 um. The noise figure fell to 5.24 dB at ff_hot and the improvement rose to 21.31 dB at ss_hot, but Rollett K at ff_cold fell from 3.68 to 1.10, its minimum at 2.1 GHz, below the band (`signoff sim` stability at ff_cold). Direct ngspice runs of the stability deck on the extracted netlist, with the values changed one group at a time, show Ld2 and Rb each lowering K there: Ld2 at 8 nH with Rb at 1.7 um gave 1.98, and Rb at 2.5 um with Ld1 and Ld2 unchanged gave 2.95. A lower Ld1 raises it again. Taken back.
-- Attempt 6, kept: attempt 4 with Ld1 at 3.6 nH and Rb at 2.5 um (about 650 ohm), Ld2 kept at 7 nH. Node A then peaks near the upper band edge, and the lighter damping of node B restores the improvement that the longer Lf cost. The noise figure is at most 5.22 dB (ff_hot), and K at ff_cold rose to 4.10.
+- Attempt 4: Lf from 14 to 17 nH, with the notch leaf's bank units at 0.82 of their area, CF from 19.4 to 12.8 fF and R_q from 25 to 30.4 um, so that k and the codes hold (2 at ss, 4 at tt, 6 at ff). The noise figure fell to 5.33 dB at ff_hot, 5.09 dB at ss_hot and 4.48 dB at tt, but the signal-to-interferer improvement fell to 20.00 dB at ss_hot and 20.69 dB at tt, too close to its 20 dB limit (`signoff sim` noise, trim and function at each corner).
+- Attempt 5: attempt 4 with node A tuned up and node B down, Ld1 at 3.7 nH, Ld2 at 8 nH and Rb at 2.5 um. The noise figure fell to 5.25 dB at ff_hot and the improvement rose to 21.22 dB at ss_hot, but Rollett K at ff_cold fell from 3.85 to 1.11, its minimum at 2.1 GHz, below the band (`signoff sim` stability at ff_cold). The same run on copies with the values changed one group at a time shows Ld2 and Rb each lowering K there: Ld2 at 8 nH with Ld1 at 3.7 nH and Rb at 1.7 um gave 1.98, and Rb at 2.5 um with Ld1 at 4 nH and Ld2 at 7 nH gave 2.96. A lower Ld1 raises it again, since Ld2 at 8 nH with Ld1 at 4 nH and Rb at 1.7 um gave 1.38. Taken back.
+- Attempt 6, kept: attempt 4 with Ld1 at 3.6 nH and Rb at 2.5 um (about 650 ohm), Ld2 kept at 7 nH. Node A then peaks near the upper band edge, and the lighter damping of node B restores most of the improvement that the longer Lf cost. The noise figure is at most 5.23 dB (ff_hot), and K at ff_cold rose to 4.11.
 
 Since attempt 6 the noise figure row is met at every corner with every leaf extracted. The tail current at code 0 fell by about 20% with the longer R_q, so the tail's design values were taken again from the noise bench at each corner's trimmed code.
 
