@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below came from reading the plan before any circuit existed. The fix column says what the circuit does now, and the last column names the bench or test that covers the case. A case whose covering part is not built yet is on the pending list.
+The R and S findings came from reading the plan before any circuit existed, the F findings from building it, the C findings from the crossings, and the D findings from the CI run of the drawn core, its table and its waveforms. The fix column says what the circuit does now, and the last column names the bench or test that covers the case. A case whose covering part is not built yet is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ Each finding below came from reading the plan before any circuit existed. The fi
    * - R10
      - Gear integration damps a 10 GHz mode like a Q of 80, so a slowly growing mode passes the kick bench.
      - can hide an oscillation
-     - The kick bench uses the trapezoidal method at 1 ps.
+     - The kick bench uses the trapezoidal method, which damps no mode. Its step is 10 ps, the largest at which the known-answer trap of Q 50 at 5.5 GHz still reads within 3 dB of its analytic decay (2.8 dB short over 30 ns, so the figure errs toward a failure); 1 ps took about 9 minutes a corner.
      - Known-answer RLC decks of Q +50 and Q -200 under the kick bench's options.
    * - R11
      - A depth against a peak inside the notch window, or a minimum on the end of the sweep, misreads the notch.
@@ -75,7 +75,7 @@ Each finding below came from reading the plan before any circuit existed. The fi
    * - R13
      - The CI estimate left out transient timesteps and fault reruns.
      - costs CI time
-     - Transients save only the nodes they measure.
+     - Transients save only the nodes they measure, after each reset. See D5.
      - The whole CI run's time in the README.
    * - R14
      - At ss_cold V_GS is 0.65 to 0.7 V and the follower has body effect, leaving about 0.3 V for sink and tail with their footers.
@@ -147,5 +147,21 @@ Each finding below came from reading the plan before any circuit existed. The fi
      - costs margin
      - The model writes the supply pin and Ld1's return as nodes of its own, with the follower measured as a three-port. Baltrin datasheet, Operating conditions, asks for a low-inductance rail. The top level was not changed.
      - model at every corner (model_gain).
+   * - D1
+     - Nodes A and B were tuned near the same frequency, so S21 peaked at 25 to 26 dB near 3.75 GHz at every corner and fell to 14.1 to 17.3 dB at 4.8 GHz, about 10 dB of ripple, and the gain stage's noise at the band edge was referred to the input through the low gain there.
+     - blocks noise_figure
+     - Node A is tuned toward the upper band edge (Ld1 3.6 nH) and node B's damping is lighter (Rb 3 um), and Lf is 17 nH with its bank and R_q scaled so that k and the codes hold. Ld2 stays at 7 nH, since 8 nH with the lighter Rb took K at ff_cold to 1.10. See Noise budget, Band-edge candidates.
+     - sparam, noise and stability at every corner; the candidates' runs in Noise budget, Band-edge candidates.
+   * - D2
+     - IIP3 at 4 GHz was -22.3 dBm at tt, because the follower compresses behind the mid-band gain peak.
+     - costs margin
+     - None. The follower's output intercept stays near +1.6 dBm, so the input intercept follows the gain at 4 GHz, which the retune of D1 raised by about 2.3 dB; the intercept fell with it (Noise budget, Band-edge candidates). The stretch row stays unmet; see Linearity.
+     - iip3 at tt.
+@@WAKE@@
+   * - D5
+     - Kick took about 9 minutes a corner, wakeup 7 and loop 4, most of CI's CPU time, and a CI run took 32 minutes.
+     - costs CI time
+     - Each long bench runs only the window that its row reads and saves only the nodes its figure reads, after each reset: kick at 10 ps steps (see R10) from a kick at 2 ns, loop at 50 ps to 200 ns after a step at 2 ns, wakeup to 20 ns past the longest wake-up that the row allows. The wakeup bench stays at 10 ps, since the solver's own steps moved the figure at ss_cold. The six configurations run side by side.
+     - The whole CI run's time and each bench's time per corner in the README.
 
 Moving the trap to node B would ease noise, but the specification places it at the inter-stage node, so the noise is met there instead.

@@ -11,12 +11,16 @@ Baltrin is a 3.1 to 4.8 GHz low-noise amplifier for the receiver of a duty-cycle
              |        node A      |        node B        |
  RFIN --+-- M1 (CG) ----+----Cc--M2/M3 (cascode CS)--+--Cgo--M4 follower -- RFOUT
         |               |                                     |
-       Ls               Lf                                   M5 sink
+       Ls               Lf                                    sink
         |               |  node T
        VSS          Cf bank (TRIM2..0) ----- M5/M6 pair, tail from the constant-gm loop
 
  IREF, EN --> bias: mirrors, power-down switches, precharged bypass nodes
 ```
+
+@@RESULTS@@
+
+## Blocks
 
 | Block | Source | Contents |
 |---|---|---|

@@ -83,7 +83,8 @@ The next three attempts were made with every leaf extracted. Their figures, with
 
 - Attempt 4: Lf from 14 to 17 nH, with the notch leaf's bank units at 0.82 of their area, CF from 19.4 to 12.8 fF and R_q from 25 to 30.4 um, so that k and the codes hold (2 at ss, 4 at tt, 6 at ff). The noise figure fell to 5.33 dB at ff_hot, 5.09 dB at ss_hot and 4.48 dB at tt, but the signal-to-interferer improvement fell to 20.00 dB at ss_hot and 20.69 dB at tt, too close to its 20 dB limit (`signoff sim` noise, trim and function at each corner).
 - Attempt 5: attempt 4 with node A tuned up and node B down, Ld1 at 3.7 nH, Ld2 at 8 nH and Rb at 2.5 um. The noise figure fell to 5.25 dB at ff_hot and the improvement rose to 21.22 dB at ss_hot, but Rollett K at ff_cold fell from 3.85 to 1.11, its minimum at 2.1 GHz, below the band (`signoff sim` stability at ff_cold). The same run on copies with the values changed one group at a time shows Ld2 and Rb each lowering K there: Ld2 at 8 nH with Ld1 at 3.7 nH and Rb at 1.7 um gave 1.98, and Rb at 2.5 um with Ld1 at 4 nH and Ld2 at 7 nH gave 2.96. A lower Ld1 raises it again, since Ld2 at 8 nH with Ld1 at 4 nH and Rb at 1.7 um gave 1.38. Taken back.
-- Attempt 6, kept: attempt 4 with Ld1 at 3.6 nH and Rb at 2.5 um (about 650 ohm), Ld2 kept at 7 nH. Node A then peaks near the upper band edge, and the lighter damping of node B restores most of the improvement that the longer Lf cost. The noise figure is at most 5.23 dB (ff_hot), and K at ff_cold rose to 4.11.
+- Attempt 6: attempt 4 with Ld1 at 3.6 nH and Rb at 2.5 um (about 650 ohm), Ld2 kept at 7 nH. Node A then peaks near the upper band edge, and the lighter damping of node B restores most of the improvement that the longer Lf cost. The noise figure is at most 5.23 dB (ff_hot), and K at ff_cold rose to 4.11, but the improvement at ss_hot stayed 0.02 dB under its 21 dB design target, and its lowest of 10 mismatch samples was 20.63 dB (`signoff sim` function at ss_hot with `--samples 10`).
+- Attempt 7, kept: attempt 6 with Rb at 3 um (about 780 ohm). The improvement at ss_hot rose to 21.45 dB, 21.08 dB at its lowest of 10 samples, and the notch depth to 22.55 dB; K at ff_cold fell to 3.75, and to 1.74 at its lowest of 10 samples, under its design target of 2.
 
 Since attempt 6 the noise figure row is met at every corner with every leaf extracted. The tail current at code 0 fell by about 20% with the longer R_q, so the tail's design values were taken again from the noise bench at each corner's trimmed code.
 

@@ -1,5 +1,7 @@
 # Linearity
 
+The figures in this note are of the design before the band was retuned for the noise figure (Noise budget, Band-edge candidates, the Before row). The retune raised the gain at 4 GHz by about 2.3 dB, and the intercept fell with it, as the follower's fixed output intercept predicts.
+
 Baltrin's third-order intercept at 4 GHz is -22.3 dBm at tt with every leaf extracted, against the specification's stretch row of at least -12 dBm. The two-tone compresses in the output follower M4 and in what the follower's drain current feeds back through the supply, not in the input stage or the notch pair. M4 carries 2.9 mA and delivers about 2 mA peak into the 50 ohm port at -40 dBm a tone, so its output intercept stays near +1.6 dBm, and the input intercept is that figure less the gain at 4 GHz. The gain at 4 GHz can only come down as far as the notch depth and the signal-to-interferer improvement allow, because each top-level element tried that lowers it lowers the band peak more than the response at 5.5 GHz. No top-level change met the trade rule below, so the design is unchanged and the row stays unmet.
 
 ## Where the two-tone compresses
