@@ -71,7 +71,7 @@ DESIGN = {
     },
     "resistors": {
         "rd1": {"w": 20e-6, "l": 1.2e-6},
-        "rb": {"w": 1e-6, "l": 3e-6},
+        "rb": {"w": 1e-6, "l": 3.5e-6},
     },
     "routes": {"rfin": 10e-15, "a": 8e-15, "t": 4e-15, "b": 6e-15, "g2": 3e-15, "out": 5e-15},
     "bench": {"pad": 100e-15, "mixer_ohms": 2e3, "mixer_farad": 200e-15, "supply_ohms": 0.5,

@@ -25,7 +25,7 @@ let cold = ($temp lt 0)
 let low = (supply lt 1.1)
 let high = (supply gt 1.3)
 let typical = (1 - low)*(1 - high)*(1 - hot)*(1 - cold)
-let tail_design = typical*58.5 + low*cold*35.6 + low*hot*55.2 + high*cold*68.7 + high*hot*87.3
+let tail_design = typical*58.5 + low*cold*35.6 + low*hot*55.2 + high*cold*59.6 + high*hot*87.3
 if tail_design > 0
   let tail_ratio = tail_ua/(tail_design*(16 + tail_code)/16)
   echo "tail_ratio = $&tail_ratio"

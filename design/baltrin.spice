@@ -24,8 +24,8 @@ XRf2 R2 G2 VSS rppd w=0.5u l=20u m=1 b=0
 * cascode stage and its damped load
 Xgain B G2 VCAS VSS gain_stage
 Xld2 VDD B coil l=7n f0=4g q=10
-* Rb, about 780 ohm, damps node B as lightly as Rollett K over mismatch allows, for notch depth and improvement.
-XRb VDD B VSS rppd w=1u l=3u m=1 b=0
+* Rb, about 910 ohm, damps node B as lightly as Rollett K over mismatch allows, for notch depth and improvement.
+XRb VDD B VSS rppd w=1u l=3.5u m=1 b=0
 XCcas VCAS VSS cap_cmim w=20u l=20u m=1
 
 * output follower, sink gate bypass and feed

@@ -438,13 +438,13 @@ MFO: one finger of the sink footer} 860 1310 0 0 0.2 0.2 {}
 T {One-shot and precharge clamps} 1255 490 0 0 0.4 0.4 {layer=4}
 C {lab_pin.sym} 1340 640 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 1340 940 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1400 750 0 0 {name=RD w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 750 0 0 {name=RD w=0.5u l=125u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 680 0 1 {name=l37 lab=ENP}
 C {sg13g2_pr/cap_cmim.sym} 1400 850 0 0 {name=CD model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 870 0 0 {name=MRD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 870 0 0 {name=l38 lab=ENB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 720 0 0 {name=MPI5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 840 0 0 {name=MNI5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 720 0 0 {name=MPI5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 840 0 0 {name=MNI5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 1680 780 0 0 {name=l39 lab=D}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 720 0 0 {name=MPI6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 840 0 0 {name=MNI6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -465,15 +465,18 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2720 720 0 0 {name=MPI9 l=0.13u w=4u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 840 0 0 {name=MNI9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 2620 780 0 0 {name=l47 lab=PREB}
 C {lab_pin.sym} 2820 780 0 1 {name=l48 lab=PREC}
-T {RD: about 53 kohm, with CD the window; CD: 0.6 pF, window 25 to 38 ns over the corners. MRD resets the delay node.} 1260 560 0 0 0.2 0.2 {}
-T {MNI5: strong PMOS, trips at 0.6 to 0.66 VDD over the corners} 1720 590 0 0 0.2 0.2 {}
+T {RD: 125u of rppd, about 65 kohm; CD: 0.6 pF. The window is about RD CD ln 2:
+25.6 ns at ff_cold to 39.6 ns at ss_cold (31.7 ns at tt), set by the kit's resistor and MIM corners.
+MRD resets the delay node.} 1260 560 0 0 0.2 0.2 {}
+T {MNI5, MPI5: 1u/2u, a balanced inverter: trips at 0.51 to 0.52 VDD
+at every corner, so the window's end follows neither threshold nor the supply} 1720 590 0 0 0.2 0.2 {}
 T {MNA: NOR of ENB and DLY,
 PRE marks the window} 2120 970 0 0 0.2 0.2 {}
 T {MNI8, MPI8: 2u/6u, so that PREB turns the
 clamps off as MPUG turns the sources off} 2440 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1340 1060 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1340 1560 0 0 {name=l50 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1140 0 0 {name=MPUG l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1140 0 0 {name=MPUG l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1400 1140 0 0 {name=l51 lab=PRE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1300 0 0 {name=MTG l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 1300 0 1 {name=l52 lab=VSS}
@@ -483,9 +486,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1140 0 0 {name=MPP1 l=0.5u w=28u ng=14 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 2260 1140 0 0 {name=MPP2 l=0.5u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1140 0 0 {name=MPPO l=0.5u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_wire.sym} 1600 1220 0 0 {name=l55 lab=PG}
-T {MTG: ties the source gates to the line
-during the window
-MPUG: then parks them at VDD, no drain switch} 1340 1590 0 0 0.2 0.2 {}
+T {MTG, MTGP: tie the source gates to the line
+during the window; the PMOS half passes the line's
+high level at the enable edge, where the NMOS alone lags
+MPUG: 3u, then parks them at VDD, no drain switch;
+at 8u the sources turned off before the clamps
+and the clamps pulled the nodes 1 to 4 mV low} 1340 1590 0 0 0.2 0.2 {}
 N 1780 1170 1780 1240 {lab=G1}
 N 1780 1240 1880 1240 {lab=G1}
 N 1780 1240 1780 1450 {lab=G1}
@@ -585,9 +591,6 @@ C {lab_pin.sym} 2780 1730 0 1 {name=l140 lab=GCO}
 C {lab_pin.sym} 2740 1760 0 0 {name=l141 lab=PREB}
 C {lab_pin.sym} 2780 1790 0 1 {name=l142 lab=VSS}
 C {lab_pin.sym} 2800 1760 0 1 {name=l143 lab=VSS}
-T {MTG: ties the source gates to the line
-during the window
-MPUG: then parks them at VDD, no drain switch} 1340 1590 0 0 0.2 0.2 {}
 T {MPP1: 14 units, 175 uA
 MC1: two fingers of M1 at 2x current,
 source at VSS and drain on G1, as MR1} 1720 1590 0 0 0.2 0.2 {}
@@ -604,3 +607,9 @@ MS, MSP: the clamp's gate joins its node through a transmission gate while PRE i
 the NMOS passes the low levels, the PMOS the high ones at ss_cold. MSP2 is 8u so that MC2's gate keeps up.
 MK: pulls the clamp's gate to VSS after the window; a gate switch carries no current, so no drop.} 1340 1880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2750 1450 0 1 {name=l151 lab=XO}
+N 1420 1470 1440 1470 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1470 0 0 {name=MTGP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1440 0 1 {name=l152 lab=PG}
+C {lab_pin.sym} 1420 1500 0 1 {name=l153 lab=PL}
+C {lab_pin.sym} 1380 1470 0 0 {name=l154 lab=PREB}
+C {lab_pin.sym} 1440 1470 0 1 {name=l155 lab=VDD}

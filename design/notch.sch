@@ -221,9 +221,7 @@ N 520 1660 520 1690 {lab=VSS}
 N 520 1690 540 1690 {lab=VSS}
 N 540 1470 540 1630 {lab=VN}
 N 400 1550 540 1550 {lab=VN}
-N 380 1660 420 1660 {lab=VN}
-N 420 1660 420 1580 {lab=VN}
-N 420 1580 540 1580 {lab=VN}
+N 380 1660 420 1660 {lab=VTG}
 N 580 1660 600 1660 {lab=VN}
 N 540 1600 600 1600 {lab=VN}
 N 600 1600 600 1840 {lab=VN}
@@ -346,9 +344,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 80 0 0 {name=MB2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 200 0 0 {name=MB2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 280 140 0 0 {name=l2 lab=NB2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MS2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MS2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 530 200 0 0 {name=l3 lab=B2}
-T {MS2: W 12u, Ron 60 ohm} 650 245 0 0 0.2 0.2 {}
+T {MS2: W 24u, Ron 30 ohm: the bank's loss
+halved for depth at the slow corners} 650 245 0 0 0.2 0.2 {}
 C {lab_wire.sym} 680 140 0 0 {name=l4 lab=D2}
 C {sg13g2_pr/rhigh.sym} 760 170 0 0 {name=R2 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 200 0 1 {name=l5 lab=NB2}
@@ -364,9 +363,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 480 0 0 {name=MB1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 600 0 0 {name=MB1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 280 540 0 0 {name=l8 lab=NB1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MS1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MS1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 530 600 0 0 {name=l9 lab=B1}
-T {MS1: W 6u, Ron 120 ohm} 650 645 0 0 0.2 0.2 {}
+T {MS1: W 12u, Ron 60 ohm} 650 645 0 0 0.2 0.2 {}
 C {lab_wire.sym} 680 540 0 0 {name=l10 lab=D1}
 C {sg13g2_pr/rhigh.sym} 760 570 0 0 {name=R1 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 600 0 1 {name=l11 lab=NB1}
@@ -379,9 +378,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MI0N l=0.13u w=0.5u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 880 0 0 {name=MB0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 1000 0 0 {name=MB0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 280 940 0 0 {name=l13 lab=NB0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MS0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MS0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 530 1000 0 0 {name=l14 lab=B0}
-T {MS0: W 4u, Ron 180 ohm,
+T {MS0: W 8u, Ron 90 ohm,
 weighs as the larger bits} 650 1045 0 0 0.2 0.2 {}
 C {lab_wire.sym} 680 940 0 0 {name=l15 lab=D0}
 C {sg13g2_pr/rhigh.sym} 760 970 0 0 {name=R0 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -417,13 +416,13 @@ T {Constant-gm loop with R_q and start-up} -65 1230 0 0 0.4 0.4 {layer=4}
 T {gm of MN1 = c / R_q, R_q scaled from Q w0 Lf} -60 1275 0 0 0.2 0.2 {}
 C {lab_pin.sym} 40 1360 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 40 1920 0 0 {name=l27 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1440 0 0 {name=MSU1 l=5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1440 0 0 {name=MSU1 l=0.7u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 1440 0 0 {name=l28 lab=ENB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1660 0 0 {name=MSU3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 1660 0 0 {name=l29 lab=ENB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1660 0 1 {name=MSU2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1660 0 1 {name=MSU2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 230 1600 0 0 {name=l30 lab=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 1520 0 0 {name=MSU4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 1520 0 0 {name=MSU4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 1520 0 1 {name=l31 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 1440 0 1 {name=MP1 l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1660 0 1 {name=MN1 l=0.6u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -443,14 +442,16 @@ C {lab_wire.sym} 1330 1810 0 0 {name=l38 lab=SQ}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1440 0 0 {name=MP3 l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1760 0 0 {name=MND l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 1570 1600 0 0 {name=l39 lab=VTG}
-T {MSU1: weak pull-up, about 1 uA
-MSU2: releases start-up once VN rises
+T {MSU1: 0.5u/0.7u pull-up on X, which lifts X within about 3 ns of the enable
+MSU2: 4u/0.5u, its gate on the tail gate line VTG, not on VN: a copy of MN1 would cap the injection
+at MSU1's current. It releases the start-up once the tail turns on and holds X at least 80 mV
+under VN at every corner, so that MSU4 is off and the loop's levels are its own
 MSU3: no start-up current in power-down
-MSU4: injects current from VP into VN while the loop is off} -60 1960 0 0 0.2 0.2 {}
+MSU4: 4u, injects current from VP into VN while X is high} -60 1960 0 0 0.2 0.2 {}
 T {MP1: L 2u: mirror error from VDS kept small
 MN1: W/L a third of the pair's at its current density, L 0.6u for matching
 MN2A to MN2D: K = 4 units} 560 1960 0 0 0.2 0.2 {}
-T {RQ: 7.9 kohm, scaled with Lf: k near 0.75 at tt; its path never opens
+T {RQ: 7.9 kohm, scaled with Lf: k from 0.4 at ss_hot to 0.8 at ff_cold (notch block bench); its path never opens
 MP3: copy of the loop current to the tail reference
 MND: three tail units: tail = 16/3 of the loop current at code 0} 1140 1960 0 0 0.2 0.2 {}
 T {Cross-coupled pair across Lf} 1615 870 0 0 0.4 0.4 {layer=4}
@@ -499,3 +500,4 @@ RSENSE: about 80 ohm, under 20 mV at the largest tail; the benches read
 the tail current across it, since extraction renames the devices
 CFOOT: 0.6 pF: holds the tail sources still at RF, so the
 footer's channel noise never reaches the pair} 2440 1880 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1660 0 1 {name=l200 lab=VTG}

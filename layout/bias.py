@@ -10,8 +10,8 @@ LOGIC_LENGTH = 0.13
 INVERTER_NMOS_WIDTH = 1.0           # MNI1-MNI4, MNI6
 INVERTER_PMOS_WIDTH = 2.0           # MPI1-MPI3, MPI6
 VCAS_PMOS_WIDTH = 4.0               # MPI4
-TRIP_NMOS_WIDTH = 0.3               # MNI5
-TRIP_PMOS_WIDTH = 4.0               # MPI5
+TRIP_NMOS_WIDTH = 1.0               # MNI5
+TRIP_PMOS_WIDTH = 2.0               # MPI5
 PREB_NMOS_WIDTH = 2.0               # MNI8
 PREB_PMOS_WIDTH = 6.0               # MPI8
 PREC_NMOS_WIDTH = 2.0               # MNI9
@@ -19,7 +19,8 @@ PREC_PMOS_WIDTH = 4.0               # MPI9
 NOR_NMOS_WIDTH = 3.0                # MNA, MNB
 NOR_PMOS_WIDTH = 8.0                # MPA, MPB
 GATE_SWITCH_WIDTH = 2.0             # MTG
-GATE_PULL_UP_WIDTH = 8.0            # MPUG
+GATE_SWITCH_PMOS_WIDTH = 4.0        # MTGP
+GATE_PULL_UP_WIDTH = 3.0            # MPUG
 PULL_DOWN_WIDTH = 1.0               # MPDI, MPDR1-MPDRO, MPDG1-MPDGO, MRD
 LINE_PULL_UP_WIDTH = 1.0            # MPUL
 MIRROR_LENGTH = 1.0                 # MN0 and MN1
@@ -43,7 +44,7 @@ PASS_NMOS_G2_WIDTH = 2.0            # MS2
 PASS_PMOS_WIDTH = 2.0               # MSP1, MSPO
 PASS_PMOS_G2_WIDTH = 8.0            # MSP2
 CLAMP_OFF_WIDTH = 1.0               # MK1, MK2, MKO
-RD_WIDTH, RD_LENGTH = 0.5, 100.0
+RD_WIDTH, RD_LENGTH = 0.5, 125.0
 RD_SEGMENTS = 10
 RC2_WIDTH, RC2_LENGTH = 0.5, 10.0
 RC2_SEGMENTS = 2
@@ -262,6 +263,7 @@ LOGIC_COLUMNS = [
     ((PREB_NMOS_WIDTH, ["VSS", "PREB"], "PRE"), (PREB_PMOS_WIDTH, ["VDD", "PREB"], "PRE")),            # MNI8 MPI8
     ((PREC_NMOS_WIDTH, ["VSS", "PREC"], "PREB"), (PREC_PMOS_WIDTH, ["VDD", "PREC"], "PREB")),          # MNI9 MPI9
     ((GATE_SWITCH_WIDTH, ["PL", "PG"], "PRE"), (GATE_PULL_UP_WIDTH, ["VDD", "PG"], "PRE")),            # MTG MPUG
+    (None, (GATE_SWITCH_PMOS_WIDTH, ["PL", "PG"], "PREB")),                                            # MTGP
     ((CLAMP_OFF_WIDTH, ["VSS", "GC1"], "PREB"), (PASS_PMOS_WIDTH, ["G1", "GC1"], "PREB")),             # MK1 MSP1
     ((CLAMP_OFF_WIDTH, ["VSS", "GC2"], "PREB"), (PASS_PMOS_G2_WIDTH, ["GN2", "GC2"], "PREB")),         # MK2 MSP2
     ((CLAMP_OFF_WIDTH, ["VSS", "GCO"], "PREB"), (PASS_PMOS_WIDTH, ["GO", "GCO"], "PREB")),             # MKO MSPO
@@ -271,7 +273,7 @@ LOGIC_COLUMNS = [
 LOGIC_LOWER = ["VSS", "PL", "ENB", "ENP", "VCAS", "ENI", "D", "DLYB", "DLY", "PRE", "PREB", "PG", "PREC", "GC1", "GC2",
                "GCO"]
 LOGIC_MIDDLE = ["EN", "ENB", "D", "DLYB", "DLY", "PRE", "PREB"]
-LOGIC_UPPER = ["VDD", "ENB", "ENP", "VCAS", "ENI", "DLYB", "DLY", "NA", "PRE", "PREB", "PG", "PREC", "GC1", "GC2",
+LOGIC_UPPER = ["VDD", "PL", "ENB", "ENP", "VCAS", "ENI", "DLYB", "DLY", "NA", "PRE", "PREB", "PG", "PREC", "GC1", "GC2",
                "GCO", "G1", "GN2", "GO"]
 # Nets joined on Metal4 at the gate of one column, numbered from the left, rather than on a lane: PREB must rise
 # as PG rises at the end of the window, or the clamps pull G1, G2 and GO down while the sources are already off;
@@ -359,8 +361,8 @@ MIRROR_ROW = [
 # the tied strip of each diode
 DIODES = {"MN0": 1, "MR1": 0, "MR2": 0, "MRO": 0}
 # the local nets NF0, SO and XO follow each other along one track
-MIRROR_LOWER = ["VSS", "IREF", "PL", "R1", "G1", "R2", "G2", "RO", "GO", "GN2", "GC1", "GC2", "GCO",
-                ("NF0", "SO", "XO"), "NF1"]
+MIRROR_LOWER = ["VSS", "IREF", "PL", "R1", "G1", "R2", "G2", "RO", "GO", "GN2", ("NF0", "SO", "XO"), "NF1",
+                "GC1", "GC2", "GCO"]
 MIRROR_MIDDLE = ["PREC", "ENB", "ENI", "GC1", "GC2", "GCO", "ENP"]
 # PMOS drains: the PL row's below VDD, the PG row's above it, so that their Metal2 drops never meet
 SOURCE_CHANNEL = ["R1", "R2", "RO", "PL", "VDD", "G1", "G2", "GO"]
@@ -483,7 +485,7 @@ def mirror(drawing, y0):
 
 # Lanes on Metal4 left of both blocks for the other nets that more than one channel holds: PL between supplies,
 # the RF node G2 between the bypassed G1 and GO, a second VSS lane between the bias nets and the enables
-LANES = ["VSS", "PL", "VDD", "R1", "R2", "RO", "GC1", "GC2", "GCO", "GN2", "G1", "G2", "GO", "VSS", "ENB", "ENP",
+LANES = ["VSS", "PL", "VDD", "R1", "R2", "RO", "GN2", "G1", "G2", "GO", "VSS", "GC1", "GC2", "GCO", "ENB", "ENP",
          "ENI"]
 # Ports on Metal3 at the cell's left edge: the channel and net
 PORTS = [("logic", "middle", "EN"), ("logic", "lower", "ENI"), ("logic", "lower", "VCAS"),

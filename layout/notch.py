@@ -28,7 +28,7 @@ C0_SIDE = 1.66
 C1_SIDE = 1.48
 C2_SIDE = 1.35
 SWITCH_FINGER_WIDTH = 2.0
-SWITCH_FINGERS = (2, 3, 6)          # MS0, MS1, MS2
+SWITCH_FINGERS = (4, 6, 12)         # MS0, MS1, MS2
 PULLUP_WIDTH = 0.5                  # R0-R2, rhigh
 PULLUP_LENGTH = 36.8
 PAIR_WIDTH = 2.4                    # M5 and M6 each
@@ -50,11 +50,13 @@ LOOP_WIDTH = 1.6                    # MN1 and each of MN2A-MN2D
 LOOP_LENGTH = 0.6
 RQ_WIDTH = 1.0
 RQ_LENGTH = 30.4
-SMALL_NMOS_WIDTH = 0.5              # MPD2, MPD3, MSU3, MSU4
+SMALL_NMOS_WIDTH = 0.5              # MPD2, MPD3, MSU3
+START_INJECT_WIDTH = 4.0            # MSU4
 SMALL_PMOS_WIDTH = 1.0              # MPD1
-START_PULL_DOWN_WIDTH = 1.0         # MSU2
-START_PULL_UP_WIDTH = 0.3           # MSU1
-START_PULL_UP_LENGTH = 5.0
+START_PULL_DOWN_WIDTH = 4.0         # MSU2
+START_PULL_DOWN_LENGTH = 0.5
+START_PULL_UP_WIDTH = 0.5           # MSU1
+START_PULL_UP_LENGTH = 0.7
 
 # Drawing rules (um)
 RESISTOR_GAP = 0.5      # poly resistor body to another device's diffusion
@@ -129,16 +131,27 @@ class Channel:
         self.drawing = drawing
         self.y = {net: y + direction * (TRACK / 2 + index * TRACK_PITCH) for index, net in enumerate(nets)}
         self.span = {net: [] for net in nets}
+        self.vias = {net: [] for net in nets}
         self.far = y + direction * (len(nets) * TRACK_PITCH)
         self.layers = layers or {}
 
     def drop(self, x, y, net):
-        """A Metal2 vertical from (x, y) to the net's track, with its via onto the track."""
+        """A Metal2 vertical from (x, y) to the net's track, with its via onto the track.
+
+        Drops from both sides can meet on one track: the later one then joins the earlier via on Metal2,
+        since two cuts closer than 0.22 um break the Via2 spacing rule.
+        """
         track = self.y[net]
         self.drawing.vertical("Metal2", x, y, track, net)
         layer = self.layers.get(net, "Metal3")
-        if layer == "Metal3":
+        near = [other for other in self.vias[net] if abs(other - x) < PAD + 0.22]
+        if layer == "Metal3" and near:
+            other = near[0]
+            self.drawing.rect("Metal2", min(x, other) - PAD / 2, track - PAD / 2, max(x, other) + PAD / 2,
+                              track + PAD / 2, net)
+        elif layer == "Metal3":
             self.drawing.stack("Metal2", "Metal3", x, track, net, height=PAD)
+            self.vias[net].append(x)
         else:
             # pads flat along the track above Metal3, so that the track has no notch
             self.drawing.via("Metal2", "Metal3", x - PAD / 2, track - 0.25, x + PAD / 2, track + 0.25, net)
@@ -224,11 +237,11 @@ LOGIC_COLUMNS = [
     (("MPD3", SMALL_NMOS_WIDTH, LOGIC_LENGTH, ["VSS", "VTG"], "ENB"), None),
     (("MSU3", SMALL_NMOS_WIDTH, LOGIC_LENGTH, ["VSS", "X"], "ENB"),
      ("MSU1", START_PULL_UP_WIDTH, START_PULL_UP_LENGTH, ["VDD", "X"], "ENB")),
-    (("MSU2", START_PULL_DOWN_WIDTH, LOGIC_LENGTH, ["VSS", "X"], "VN"), None),
-    (("MSU4", SMALL_NMOS_WIDTH, LOGIC_LENGTH, ["VN", "VP"], "X"), None),
+    (("MSU2", START_PULL_DOWN_WIDTH, START_PULL_DOWN_LENGTH, ["VSS", "X"], "VTG"), None),
+    (("MSU4", START_INJECT_WIDTH, LOGIC_LENGTH, ["VN", "VP"], "X"), None),
 ]
 LOGIC_LOWER = ["VSS", "NB0", "B0", "NB1", "B1", "NB2", "B2", "ENB", "X", "VN", "VP", "VTG"]
-LOGIC_MIDDLE = ["TRIM0", "TRIM1", "TRIM2", "NB0", "NB1", "NB2", "ENI", "ENB", "X", "VN"]
+LOGIC_MIDDLE = ["TRIM0", "TRIM1", "TRIM2", "NB0", "NB1", "NB2", "ENI", "ENB", "X", "VTG"]
 LOGIC_UPPER = ["VDD", "NB0", "B0", "NB1", "B1", "NB2", "B2", "ENB", "X", "VP"]
 
 
