@@ -21,7 +21,7 @@ The R and S findings came from reading the plan before any circuit existed, the 
      - The noise budget left out node A's load noise and the trap's coil and pair noise, which reach node A amplified at 4.8 GHz, so NF reaches 6 to 7.7 dB.
      - blocks noise_figure
      - Node A is unloaded and M1 is wide enough for gm1 Rs near 1.8. The term-by-term budget at the band edge is in Noise budget, Band edge; see F1 and F2.
-     - noise and noise_budget at every corner. The misses at ff_hot and ss_hot are pending.
+     - noise and noise_budget at every corner, met since the band retune of D1.
    * - R3
      - ngspice holds the source resistor at the circuit temperature, so NF against 290 K reads up to 0.7 dB wrong away from 27 C.
      - can hide a miss
@@ -150,18 +150,37 @@ The R and S findings came from reading the plan before any circuit existed, the 
    * - D1
      - Nodes A and B were tuned near the same frequency, so S21 peaked at 25 to 26 dB near 3.75 GHz at every corner and fell to 14.1 to 17.3 dB at 4.8 GHz, about 10 dB of ripple, and the gain stage's noise at the band edge was referred to the input through the low gain there.
      - blocks noise_figure
-     - Node A is tuned toward the upper band edge (Ld1 3.6 nH) and node B's damping is lighter (Rb 3 um), and Lf is 17 nH with its bank and R_q scaled so that k and the codes hold. Ld2 stays at 7 nH, since 8 nH with the lighter Rb took K at ff_cold to 1.10. See Noise budget, Band-edge candidates.
+     - Node A is tuned toward the upper band edge (Ld1 3.6 nH) and node B's damping is lighter (Rb 3.5 um, see D6), and Lf is 17 nH with its bank and R_q scaled so that k and the codes hold. Ld2 stays at 7 nH, since 8 nH with the lighter Rb took K at ff_cold to 1.10. See Noise budget, Band-edge candidates.
      - sparam, noise and stability at every corner; the candidates' runs in Noise budget, Band-edge candidates.
    * - D2
      - IIP3 at 4 GHz was -22.3 dBm at tt, because the follower compresses behind the mid-band gain peak.
      - costs margin
      - None. The follower's output intercept stays near +1.6 dBm, so the input intercept follows the gain at 4 GHz, which the retune of D1 raised by about 2.3 dB; the intercept fell with it (Noise budget, Band-edge candidates). The stretch row stays unmet; see Linearity.
      - iip3 at tt.
-@@WAKE@@
+   * - D3
+     - During the precharge window the 4 GHz gain sat about 1 dB above its final value (1.2 dB at ss_cold), because the clamp switches in the clamps' drains dropped up to 0.26 V and held G1 and G2 above their replicas' level.
+     - costs wake-up
+     - No switch in a clamp's path: each clamp's gate joins its node through a transmission gate while the window is open and is pulled to VSS after it, and the source gates take the line through a transmission gate (MTG, MTGP). See Design failures, Precharge clamps above the replicas' level.
+     - wakeup at every corner, IREF switched and already on; wakeup_gain_step holds the largest later change of the gain.
+   * - D4
+     - The window closed near 68 ns at ss_cold and 35 ns at tt, since the one-shot's first inverter (MPI5 4 um over MNI5 0.3 um) switched close to VDD and its delay followed the PMOS threshold and the supply.
+     - costs wake-up
+     - MPI5 and MNI5 are a balanced 2 um over 1 um inverter that trips near half the supply at every corner, and RD is 125 um so that the window still spans the clamps' settling. See Design failures, Window end on one threshold.
+     - wakeup at every corner.
+   * - D6
+     - After the band retune the notch leaf's own configuration, with the other leaves from their schematics, read a notch depth under its 20 dB limit at ss_hot and ss_cold, while the whole extracted core kept more than 2 dB of margin: the schematic gain stage passes more of node A's residual at 5.5 GHz.
+     - blocks notch leaf sign-off
+     - The bank switches are twice as wide, which halves the bank's loss, and Rb is 3.5 um. A stronger enhancement was tried and taken back, since k spreads about two to one between ss_hot and ff_cold and the noise figure at ff_hot rises with it. See Design failures, Notch leaf depth after the band retune.
+     - The notch leaf's trim at every corner (signoff/notch.toml), noise at every corner, stability_mismatch at ff_cold.
+   * - D7
+     - At ff_cold the start-up device MSU4 still injected into the loop's gate line after start-up and raised the loop current by about 15%, so the tail's design value at that corner was taken from a perturbed loop.
+     - costs margin
+     - MSU2 takes its gate from the tail gate line and is 4 um wide, so the start-up node sits under VN at every corner and MSU4 is off once the loop runs; the design value at ff_cold was taken again. See Design failures, Start-up left on at ff_cold.
+     - tail ratio rows of every bench at ff_cold, startup at every corner.
    * - D5
      - Kick took about 9 minutes a corner, wakeup 7 and loop 4, most of CI's CPU time, and a CI run took 32 minutes.
      - costs CI time
      - Each long bench runs only the window that its row reads and saves only the nodes its figure reads, after each reset: kick at 10 ps steps (see R10) from a kick at 2 ns, loop at 50 ps to 200 ns after a step at 2 ns, wakeup to 20 ns past the longest wake-up that the row allows. The wakeup bench stays at 10 ps, since the solver's own steps moved the figure at ss_cold. The six configurations run side by side.
-     - The whole CI run's time and each bench's time per corner in the README.
+     - The whole CI run's time and each bench's time per corner in the README, CI. The run of the kept design took 43 minutes, so the 25 minute aim is still missed: the wakeup bench's CPU time doubles when it shares the cores.
 
 Moving the trap to node B would ease noise, but the specification places it at the inter-stage node, so the noise is met there instead.

@@ -18,7 +18,44 @@ Baltrin is a 3.1 to 4.8 GHz low-noise amplifier for the receiver of a duty-cycle
  IREF, EN --> bias: mirrors, power-down switches, precharged bypass nodes
 ```
 
-@@RESULTS@@
+## Results
+
+Every figure below comes from one CI run on a fresh clone of commit 87cf1f3 (`.ci/run`, which runs `make test`), with every leaf extracted from its layout (capacitance only), the coils lumped and the top-level wires estimated, except the rows marked model. Each figure is the worst over the five corners, or over 10 fixed-seed mismatch samples where the row says so. The run ended SIGNOFF OPEN for signoff/baltrin.toml, with only the notch-tracking search's rows open as not built, and SIGNOFF PASS for each leaf's configuration.
+
+| Row | Limit | Worst figure | Where | Margin | Source |
+|---|---|---|---|---|---|
+| S21, lowest in band | at least 10 dB | 17.2 dB | ss_hot | 7.2 dB | extracted |
+| S11, highest in band | at most -7 dB | -11.4 dB | ff_cold | 4.4 dB | extracted |
+| Noise figure, highest in band | at most 5.5 dB | 5.36 dB | ff_hot | 0.14 dB | extracted |
+| Notch centre after trim | 5.3 to 5.7 GHz | 5.543 GHz | ss_cold | 157 MHz | extracted |
+| Notch centre after trim, mismatch | 5.3 to 5.7 GHz | 5.482 GHz | tt | 182 MHz | extracted |
+| Notch depth after trim | at least 20 dB | 23.2 dB | ss_hot | 3.2 dB | extracted |
+| Notch depth after trim, mismatch | at least 20 dB | 22.6 dB | ss_hot | 2.6 dB | extracted |
+| Signal-to-interferer improvement | at least 20 dB | 22.4 dB | ss_cold | 2.4 dB | extracted |
+| Wake-up | at most 200 ns | 21 ns | ss_cold | 179 ns | extracted |
+| Gain change after wake-up (own row) | at most 0.3 dB | 0.26 dB | ss_cold | 0.04 dB | extracted |
+| Active power | at most 14 mW | 11.4 mW | tt | 2.6 mW | extracted |
+| Power-down current, codes 0 and 7 | at most 5 uA | 0.94 uA | ff_hot | 4.1 uA | extracted |
+| Rollett K, lowest over codes | at least 1 | 3.53 | ff_cold | 2.53 | extracted |
+| Rollett K, mismatch | at least 1 | 2.04 | ff_cold | 1.04 | extracted |
+| Kick residual | at most -40 dB | -133.2 dB | ss_cold | 93 dB | extracted |
+| Start-up loop ratio | 0.9 to 1.1 | 1.000 | every corner | 0.10 | extracted |
+| Loop step ripple (own row) | at most -40 dB | -42.4 dB | ss_hot | 2.4 dB | extracted |
+| Gain at 4 GHz, model against transistors | at most 1 dB | 0.20 dB | ff_cold | 0.80 dB | model |
+| IIP3 at 4 GHz (stretch) | at least -12 dBm | -25.4 dBm | tt | unmet by 13.4 dB | extracted |
+| Notch depth at every code (stretch) | at least 25 dB | 20.9 dB | ss_hot | unmet by 4.1 dB | model |
+
+Each leaf's own configuration judges one row on the whole LNA with that leaf extracted and the other leaves from their schematics:
+
+| Leaf | Row | Limit | Worst figure | Where | Margin |
+|---|---|---|---|---|---|
+| input_stage | S11, highest in band | at most -7 dB | -10.5 dB | ff_cold | 3.5 dB |
+| gain_stage | S21, lowest in band | at least 10 dB | 16.0 dB | ss_hot | 6.0 dB |
+| notch | notch depth after trim | at least 20 dB | 20.46 dB | ss_hot | 0.46 dB |
+| bias | wake-up | at most 200 ns | 21 ns | ss_cold | 179 ns |
+| buffer | Rollett K, lowest over codes | at least 1 | 4.66 | ff_cold | 3.66 |
+
+The notch-tracking search (its sensor, logic, flow and whole-LNA rows) is not built yet and stands on the pending list. The datasheet gives every corner's figure.
 
 ## Blocks
 
@@ -90,4 +127,29 @@ Each fault is a patch that signoff applies to a copy of the project; the check n
 
 CI runs `.ci/run`, which installs the Python packages and runs `make test`.
 
-The last CI run on a fresh clone with an empty HOME took 33 min on 8 cores, with nothing else running, and ended with exit 0: SIGNOFF OPEN for signoff/baltrin.toml, with only the noise figure open, and SIGNOFF PASS for each leaf's configuration. Its spec check took 25 min and the two circuit faults 4 min, so the run is over the 30 minute aim.
+The last CI run, on a fresh clone of commit 87cf1f3 with an empty HOME, took 43 min 25 s on 8 cores with nothing else running, and ended with exit 0 as the Results say. That is over the 25 minute aim: the spec check of signoff/baltrin.toml took 35 min and its two circuit faults 8 min, and the wakeup bench, at 10 ps steps over 225 ns twice a corner, took more than twice its CPU time of a run alone. Bringing CI within 25 minutes is still open.
+
+CPU minutes of each bench per corner in that run, from its run folders (`python3 -m baltrin.bench_times`, which `.ci/run` calls at its end), with the 8 cores shared among every configuration's runs; a count in brackets is the runs of a mismatch row:
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Total |
+|---|---|---|---|---|---|---|
+| wakeup | 13.6 | 13.5 | 13.8 | 12.9 | 13.3 | 67.1 |
+| trim | 25.5 (11) | 2.1 | 25.9 (11) | 2.2 | 2.2 | 58.0 |
+| function | 5.2 | 5.5 | 5.3 | 5.3 | 5.3 | 26.6 |
+| model | 4.1 | 4.6 | 4.5 | 4.5 | 4.2 | 21.8 |
+| stability | 1.0 | 1.0 | 0.9 | 9.5 (11) | 1.0 | 13.4 |
+| startup | 2.3 | 2.4 | 2.2 | 2.4 | 2.3 | 11.5 |
+| loop | 1.8 | 2.0 | 1.9 | 2.1 | 1.8 | 9.6 |
+| kick | 1.8 | 1.7 | 1.8 | 1.8 | 1.7 | 8.9 |
+| sparam | 1.2 | 1.2 | 1.2 | 1.2 | 1.1 | 5.9 |
+| noise | 1.0 | 1.2 | 1.1 | 1.1 | 1.2 | 5.6 |
+| iip3 | 2.6 | | | | | 2.6 |
+| power | 1.1 | | | | | 1.1 |
+| powerdown | | | | | 0.4 | 0.4 |
+| model, fault coupling_capacitor_length | 4.5 | 4.9 | 4.7 | 4.4 | 3.5 | 22.1 |
+| sparam, fault notch_tail_clamp_enable | 1.3 | 1.4 | 1.4 | 1.4 | 1.3 | 6.8 |
+| wakeup, bias leaf | 5.7 | 5.1 | 5.1 | 5.1 | 5.2 | 26.2 |
+| trim, notch leaf | 1.0 | 1.2 | 1.1 | 1.1 | 1.1 | 5.5 |
+| stability, buffer leaf | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 | 3.0 |
+| sparam, gain_stage leaf | 0.6 | 0.7 | 0.6 | 0.6 | 0.6 | 3.1 |
+| sparam, input_stage leaf | 0.5 | 0.6 | 0.5 | 0.5 | 0.5 | 2.6 |

@@ -53,38 +53,41 @@ The trim benches keep code 4 at tt, code 2 at ss_cold and ss_hot, and code 6 at 
 
 ## Results
 
-All figures are from transistors with the five leaves extracted from their layouts (capacitance only), the coils lumped and the top-level wires estimated, unless the table says model. Each comes from CI's `signoff run` of signoff/baltrin.toml (`make test`), the model rows from its model bench. The margin is the worst corner's distance from the limit. Mismatch rows give the worst of 10 fixed-seed samples at the corner that the row names.
+All figures are from transistors with the five leaves extracted from their layouts (capacitance only), the coils lumped and the top-level wires estimated, unless the table says model. Each comes from one CI run of commit 87cf1f3 (`.ci/run`, `make test`), the model row from its model bench. The margin is the worst corner's distance from the limit. Mismatch rows give the worst of 10 fixed-seed samples at the corner that the row names.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin |
 |---|---|---|---|---|---|---|---|
-| S21, lowest in band | at least 10 dB | 15.9 | 15.9 | 14.1 | 17.3 | 15.7 | 4.1 dB |
-| S11, highest in band | at most -7 dB | -12.0 | -12.1 | -12.9 | -10.6 | -11.6 | 3.6 dB |
-| Noise figure, highest in band | at most 5.5 dB | 4.88 | 3.96 | 5.54 | 4.25 | 5.76 | unmet by 0.26 dB |
-| Notch centre after trim | 5.3 to 5.7 GHz | 5.551 | 5.572 | 5.568 | 5.512 | 5.506 | 128 MHz |
-| Notch depth after trim | at least 20 dB | 23.5 | 23.2 | 22.7 | 26.1 | 23.5 | 2.7 dB |
-| Signal-to-interferer improvement | at least 20 dB | 22.0 | 21.3 | 21.1 | 24.6 | 22.7 | 1.1 dB |
-| Wake-up | at most 200 ns | 19 | 64 | 58 | 19 | 31 | 136 ns |
-| Rollett K, lowest over codes | at least 1 | 5.57 | 6.79 | 7.80 | 3.68 | 4.84 | 2.68 |
-| Kick residual | at most -40 dB | -139.9 | -135.2 | -136.4 | -144.2 | -145.6 | 95 dB |
-| Start-up tail ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 0.10 |
-| Loop step ripple | at most -40 dB | -57.0 | -50.5 | -48.5 | -143.2 | -62.7 | 8.5 dB |
-| Model gain at 4 GHz against transistors (model) | at most 1 dB | 0.17 | 0.12 | 0.15 | 0.01 | 0.07 | 0.83 dB |
+| S21, lowest in band | at least 10 dB | 18.9 | 19.0 | 17.2 | 20.8 | 19.1 | 7.2 dB |
+| S11, highest in band | at most -7 dB | -11.8 | -11.7 | -12.5 | -11.4 | -12.3 | 4.4 dB |
+| Noise figure, highest in band | at most 5.5 dB | 4.67 | 3.58 | 5.06 | 3.92 | 5.36 | 0.14 dB |
+| Trim code kept | | 4 | 1 | 1 | 6 | 6 | |
+| Notch centre after trim | 5.3 to 5.7 GHz | 5.483 | 5.543 | 5.539 | 5.485 | 5.479 | 157 MHz |
+| Notch depth after trim | at least 20 dB | 23.7 | 23.5 | 23.2 | 26.5 | 24.1 | 3.2 dB |
+| Notch depth, notch leaf's configuration | at least 20 dB | 21.7 | 20.9 | 20.5 | 24.9 | 22.5 | 0.46 dB |
+| Signal-to-interferer improvement | at least 20 dB | 22.9 | 22.4 | 22.5 | 24.5 | 23.3 | 2.4 dB |
+| Wake-up | at most 200 ns | 17 | 21 | 19 | 14 | 14 | 179 ns |
+| Largest gain change after wake-up | at most 0.3 dB | 0.07 | 0.26 | 0.23 | 0.14 | 0.23 | 0.04 dB |
+| Rollett K, lowest over codes | at least 1 | 5.16 | 5.73 | 6.47 | 3.53 | 4.72 | 2.53 |
+| Kick residual | at most -40 dB | -138.4 | -133.2 | -134.6 | -142.7 | -144.0 | 93 dB |
+| Start-up loop ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 0.10 |
+| Loop step ripple | at most -40 dB | -50.1 | -42.7 | -42.4 | -58.8 | -55.5 | 2.4 dB |
+| Model gain at 4 GHz against transistors (model) | at most 1 dB | 0.01 | 0.02 | 0.07 | 0.20 | 0.09 | 0.80 dB |
 
 | Row | Limit | Figure | Margin |
 |---|---|---|---|
 | Active power, tt | at most 14 mW | 11.4 mW | 2.6 mW |
-| Power-down current, ff_hot, codes 0 and 7 | at most 5 uA | 0.87 uA | 4.1 uA |
-| Notch centre after trim, mismatch, tt | 5.3 to 5.7 GHz | 5.542 to 5.558 GHz | 142 MHz |
-| Notch depth after trim, mismatch, ss_hot | at least 20 dB | 22.4 dB | 2.4 dB |
-| Rollett K, mismatch, ff_cold | at least 1 | 2.07 | 1.07 |
-| IIP3 at 4 GHz, tt (stretch) | at least -12 dBm | -22.3 dBm (-23.9 dBm on the schematic) | unmet by 10.3 dB |
-| Notch depth at every code (model, stretch) | at least 25 dB | 19.4 dB (ss_hot) | unmet by 5.6 dB |
+| Power-down current, ff_hot, codes 0 and 7 | at most 5 uA | 0.94 uA | 4.1 uA |
+| Notch centre after trim, mismatch, tt | 5.3 to 5.7 GHz | 5.482 to 5.490 GHz | 182 MHz |
+| Notch depth after trim, mismatch, ss_hot | at least 20 dB | 22.6 dB | 2.6 dB |
+| Rollett K, mismatch, ff_cold | at least 1 | 2.04 | 1.04 |
+| IIP3 at 4 GHz, tt (stretch) | at least -12 dBm | -25.4 dBm | unmet by 13.4 dB |
+| Notch depth at every code (model, stretch) | at least 25 dB | 20.9 dB (ss_hot) | unmet by 4.1 dB |
 
-The noise figure misses its limit at ss_hot and ff_hot above about 4.75 GHz, where the trap, tuned a few hundred MHz above the band, brings the pair's, the tail's and Lf's noise into node A. It stands on the pending list with its three recorded attempts (Design failures, Noise figure at the band edge). Below 4.5 GHz the noise figure is under 4 dB at every corner.
+The noise figure peaks at 4.8 GHz at every corner, where the trap brings the pair's, the tail's and Lf's noise into node A (Noise budget). The notch leaf's own configuration judges the depth with the other leaves from their schematics; its margin at ss_hot is the smallest of any row, because the notch depth at the slow corners and the noise figure at ff_hot trade through the spread of the enhancement ratio k (Design failures, Notch leaf depth after the band retune).
 
 The two-tone compresses in the output follower, whose output intercept stays near +1.6 dBm, so the input intercept falls with the gain at 4 GHz. No top-level change traded gain for intercept without costing notch depth or the noise figure (Linearity).
 
-The precharge window ends on the one-shot's timer, and by then each bypass node already sits at its final level: its clamp is a copy of its feed's replica diode at the same current density and drain voltage, switched at its gate rather than in its current path, so the release moves no node. The later, smaller fall of the gain at the slow corners (see the wake-up curve) is the notch's enhancement loop starting up, not the precharge.
+The precharge window ends on the one-shot's timer, a balanced inverter that trips near half the supply at every corner, and by then each bypass node already sits at its final level: its clamp is a copy of its feed's replica diode at the same current density and drain voltage, switched at its gate rather than in its current path, so the release moves no node. The notch's enhancement loop starts within a few nanoseconds of the edge, and the largest later change of the 4 GHz gain is the row above.
 
 ## Model
 
@@ -92,13 +95,13 @@ The model (baltrin/model.py) gives S21, S11 and the noise figure against frequen
 
 | Corner | Model S21 at 4 GHz | Transistors | Kept code | Model noise figure, highest in band | Model k at the kept code | Model notch depth, lowest over codes |
 |---|---|---|---|---|---|---|
-| tt | 24.48 dB | 24.31 dB | 4 | 4.91 dB | 0.69 | 21.4 dB |
-| ss_cold | 25.21 dB | 25.09 dB | 2 | 4.03 dB | 0.58 | 20.0 dB |
-| ss_hot | 23.40 dB | 23.25 dB | 2 | 5.63 dB | 0.57 | 19.4 dB |
-| ff_cold | 24.96 dB | 24.96 dB | 6 | 4.25 dB | 0.81 | 24.5 dB |
-| ff_hot | 23.47 dB | 23.40 dB | 6 | 5.76 dB | 0.75 | 22.3 dB |
+| tt | 26.97 dB | 26.98 dB | 4 | 4.66 dB | 0.72 | 22.2 dB |
+| ss_cold | 28.30 dB | 28.28 dB | 1 | 3.62 dB | 0.60 | 21.4 dB |
+| ss_hot | 26.44 dB | 26.37 dB | 1 | 5.10 dB | 0.60 | 20.9 dB |
+| ff_cold | 27.02 dB | 27.22 dB | 6 | 3.88 dB | 0.84 | 24.0 dB |
+| ff_hot | 25.63 dB | 25.72 dB | 6 | 5.32 dB | 0.80 | 22.9 dB |
 
-These come from `signoff sim signoff/baltrin.toml model` at each corner. You can run the model yourself on the parameter file that the bench leaves in its run folder: `python3 -m baltrin.model build/signoff/baltrin.sim.model/spec/model/tt/parameters.json`. `baltrin.model.at_temperature` blends the parameter sets of one process corner at its two temperatures.
+These come from the model bench of the CI run of the Results, at each corner. You can run the model yourself on the parameter file that the bench leaves in its run folder: `python3 -m baltrin.model build/signoff/baltrin.sim.model/spec/model/tt/parameters.json`. `baltrin.model.at_temperature` blends the parameter sets of one process corner at its two temperatures.
 
 ## Curves
 
@@ -110,11 +113,11 @@ These come from `signoff sim signoff/baltrin.toml model` at each corner. You can
 | Gain envelope after the enable edge, tt and ss_cold | doc/datasheet_wakeup.png |
 | Model against transistors, and notch centre over code and corner | doc/datasheet_model.png |
 
-`make datasheet` reruns the benches behind these curves at the five corners, writes a Touchstone file per corner (0.1 to 10 GHz) into build/touchstone/, and redraws the curves.
+`make datasheet` reruns the benches behind these curves at the five corners, writes a Touchstone file per corner (0.1 to 10 GHz) into build/touchstone/, and redraws the curves. The curves shown were drawn by `python3 -m baltrin.plots` from the run folders of the CI run of the Results, copied into build/datasheet/ as `make datasheet` lays them out; `make datasheet` itself was not rerun for this design.
 
 ## Crossings
 
-Each leaf's shortest bench was also run outside CI at six crossings of process, supply, temperature and passive corners, and with aluminium coils at ff_cold and ss_hot (Crossings). Every figure met its limit. The shallowest notch was 20.8 dB at ss_hot with the resistors and capacitors at their fast corner, and the lowest S21 12.6 dB there. With aluminium coils, k reached 0.88 at ff_cold with K still 3.16.
+Each leaf's shortest bench was also run outside CI at six crossings of process, supply, temperature and passive corners, and with aluminium coils at ff_cold and ss_hot (Crossings). Every figure met its limit. The shallowest notch was 20.8 dB at ss_hot with the resistors and capacitors at their fast corner, and the lowest S21 12.6 dB there. With aluminium coils, k reached 0.88 at ff_cold with K still 3.16. These runs were made on the design before the band retune (Lf 14 nH, Ld1 4 nH, the first bank switches) and were not rerun for the kept design, whose notch is shallower at the slow corners; `make crossings` redoes them.
 
 ## Layout
 
@@ -125,5 +128,5 @@ The five leaves are drawn with the kit's PCells and pass DRC and LVS in their ow
 | input_stage | 25 x 7 um | doc/layout_input_stage.png |
 | gain_stage | 25 x 13 um | doc/layout_gain_stage.png |
 | buffer | 27 x 21 um | doc/layout_buffer.png |
-| notch | 79 x 74 um | doc/layout_notch.png |
-| bias | 72 x 69 um | doc/layout_bias.png |
+| notch | 76 x 77 um | doc/layout_notch.png |
+| bias | 77 x 73 um | doc/layout_bias.png |

@@ -53,7 +53,35 @@ Attempts on the clamps, each run on the schematic bias leaf with the other leave
 - Attempt 4: the transmission gate with RC2 at 10 kohm. At ss_cold MC2's gate lagged behind G2 through RC2, CC2 and the gate, so G2 overshot by 44 mV and the gain by 1.7 dB, and wake-up was 27 ns. RC2 is now 5 kohm and MSP2 8 um: G2 overshoots by under 1 mV.
 - Attempt 5: with PREB from a 2 um/1 um inverter the clamps turned off later than the sources at the slow corners, and GO fell 10 mV and G1 5 mV at the window's end at ss_cold. MPI8 and MNI8 are now 6 um and 2 um: every node stays within 5 mV of its final level across the window's end at every corner, and within 2 mV 10 ns later.
 
-With the drawn leaf, wake-up is 19 ns at tt, 23 ns at ss_cold, 21 ns at ss_hot, 19 ns at ff_cold and 16 ns at ff_hot, the same with IREF switched and already on (`signoff sim signoff/baltrin.toml wakeup --corner C --samples 0`, extracted). The largest later change of the gain between 2 ns windows is 0.36 dB at tt, 0.27 dB at ss_cold, 0.19 dB at ss_hot and ff_hot and 0.01 dB at ff_cold. At tt and ss_cold it is the notch loop's start-up, 35 ns and 68 ns after the edge, and the 0.3 dB design target stays missed at tt until that loop starts sooner. With a stronger start-up in a trial copy of the notch schematic (MSU1 0.3 um by 1 um, MSU2 and MSU4 2 um; the loop's final levels unchanged at tt, ss_cold and ff_hot), the gain change fell to 0.14 dB at tt with wake-up at 20 ns; at ss_cold it was 0.31 dB, set by a dip of about 0.25 dB at the end of the precharge window, where the clamps still turn off about 0.1 ns after the sources (ngspice on the wakeup bench's deck, drawn bias leaf, IREF switched).
+With the drawn leaf, wake-up was then 19 ns at tt and 23 ns at ss_cold, but the largest later change of the gain between 2 ns windows was 0.36 dB at tt, set by the notch loop's start-up 35 ns after the edge (`signoff sim signoff/baltrin.toml wakeup --corner C --samples 0`, extracted).
+
+- Attempt 6: the source gates' switch MTG passed the line's high level slowly at the enable edge, and MPUG at 8 um turned the sources off before the clamps, which then pulled the nodes 1 to 4 mV low. A PMOS half (MTGP, 4 um) now joins MTG, and MPUG is 3 um.
+- Attempt 7: the notch loop's start-up strengthened (see Start-up left on at ff_cold). With the bias leaf's changes alone the gain change at ff_cold was 0.31 dB; with both it is 0.14 dB.
+
+The window's end is in Window end on one threshold. The figures of the kept design at every corner are in the README's results table, from the CI run.
+
+## Window end on one threshold
+
+The one-shot's first inverter, MPI5 4 um over MNI5 0.3 um, switched close to VDD, so the window's end followed the PMOS threshold and the supply: about 35 ns at tt and 68 ns at ss_cold. MPI5 and MNI5 are now 2 um over 1 um, which trips at 0.51 to 0.52 of the supply at every corner, and RD is 125 um of rppd, so that RD CD ln 2 gives 25.6 ns at ff_cold to 39.6 ns at ss_cold, set by the kit's resistor and MIM corners (ngspice on the wakeup bench's deck, drawn bias leaf).
+
+## Start-up left on at ff_cold
+
+With MSU2 at 1 um on VN and MSU1 a weak pull-up, the start-up node X stayed high enough at ff_cold for MSU4 to go on injecting into VN after start-up, which raised the loop current by about 15%: the tail at code 6 read 94.5 uA, and 81.9 uA with MSU4 removed from the same extracted netlist (ngspice operating point on the trim bench's deck at ff_cold). The tail's design value at ff_cold had been taken from that perturbed state. MSU2 is now 4 um by 0.5 um with its gate on the tail gate line, MSU1 0.5 um by 0.7 um and MSU4 4 um: X sits 93 mV under VN at ff_cold and MSU4 carries 0.1 pA. The design value at ff_cold is now 59.6 uA at code 0, from the trim bench.
+
+## Notch leaf depth after the band retune
+
+After the band retune (attempt 7 of Noise figure at the band edge), the notch leaf's own configuration, with the other leaves from their schematics, read 19.17 dB of notch depth at ss_hot and about 19.8 dB at ss_cold against 20 dB, while the whole extracted core read 22.5 dB (`signoff run signoff/notch.toml`). With the schematic gain stage S21 peaks about 1.7 dB higher and the floor at the notch about 0.6 dB higher. The notch block bench gave k of 0.41 at ss_hot and 0.89 at ff_cold at code 4: the loop's gm R_q moved from 0.94 to 1.28 over the corners, with DIBL and the inversion level of MN1 and MN2 at L = 0.6 um, and R_q moves by about 10% with the kit's rppd corner. Every attempt below was run on the extracted leaves.
+
+- Attempt 1: MN1 and MN2A to MN2D at L = 2 um with R_q at 38 um. gm R_q then stayed within 0.85 to 0.98, and the leaf's depth at ss_hot rose to 20.3 dB, but k at ff_hot rose from 0.68 to 0.85 and the noise figure there to 5.55 dB (`signoff sim` noise at ff_hot). Taken back.
+- Attempt 2: the bank switches twice as wide and R_q at 28 um. Depth 20.79 dB at ss_hot, but the noise figure at ff_hot was 5.46 dB and k at ff_cold reached 0.97 at codes 6 and 7 (notch block bench). Taken back.
+- Attempt 3: the bank switches twice as wide alone (MS2 24 um, MS1 12 um, MS0 8 um). Depth 20.12 dB at ss_hot, noise figure 5.34 dB at ff_hot, Rollett K at its lowest of 10 samples 2.26 at ff_cold.
+- Attempt 4, kept: attempt 3 with Rb at 3.5 um. Depth 20.46 dB at ss_hot and 20.89 dB at ss_cold, noise figure 5.34 dB at ff_hot, K at its lowest of 10 samples 2.03 at ff_cold (`signoff run signoff/notch.toml`, `signoff sim` noise and stability with `--samples 10`).
+
+The notch's depth at the slow corners and the noise figure at ff_hot trade through the spread of k. A loop at L = 2 um holds gm R_q, but the rppd corner alone still moves k by about a fifth; narrowing that spread is the next step for both rows.
+
+## CI over its time aim
+
+The bench cuts of the review's finding D5 brought kick to about 0.8 CPU minutes a corner, loop to 0.7 and wakeup to 5.6 in runs alone, but in the CI run of the kept design the whole run took 43 min 25 s on 8 cores: wakeup took 13 to 14 CPU minutes a corner there, and trim's two mismatch rows 25 CPU minutes each, since the runs of every configuration share the cores. No fix has been made yet; the README gives each bench's time per corner from that run.
 
 ## Frozen device vector after reset
 
@@ -84,9 +112,9 @@ The next three attempts were made with every leaf extracted. Their figures, with
 - Attempt 4: Lf from 14 to 17 nH, with the notch leaf's bank units at 0.82 of their area, CF from 19.4 to 12.8 fF and R_q from 25 to 30.4 um, so that k and the codes hold (2 at ss, 4 at tt, 6 at ff). The noise figure fell to 5.33 dB at ff_hot, 5.09 dB at ss_hot and 4.48 dB at tt, but the signal-to-interferer improvement fell to 20.00 dB at ss_hot and 20.69 dB at tt, too close to its 20 dB limit (`signoff sim` noise, trim and function at each corner).
 - Attempt 5: attempt 4 with node A tuned up and node B down, Ld1 at 3.7 nH, Ld2 at 8 nH and Rb at 2.5 um. The noise figure fell to 5.25 dB at ff_hot and the improvement rose to 21.22 dB at ss_hot, but Rollett K at ff_cold fell from 3.85 to 1.11, its minimum at 2.1 GHz, below the band (`signoff sim` stability at ff_cold). The same run on copies with the values changed one group at a time shows Ld2 and Rb each lowering K there: Ld2 at 8 nH with Ld1 at 3.7 nH and Rb at 1.7 um gave 1.98, and Rb at 2.5 um with Ld1 at 4 nH and Ld2 at 7 nH gave 2.96. A lower Ld1 raises it again, since Ld2 at 8 nH with Ld1 at 4 nH and Rb at 1.7 um gave 1.38. Taken back.
 - Attempt 6: attempt 4 with Ld1 at 3.6 nH and Rb at 2.5 um (about 650 ohm), Ld2 kept at 7 nH. Node A then peaks near the upper band edge, and the lighter damping of node B restores most of the improvement that the longer Lf cost. The noise figure is at most 5.23 dB (ff_hot), and K at ff_cold rose to 4.11, but the improvement at ss_hot stayed 0.02 dB under its 21 dB design target, and its lowest of 10 mismatch samples was 20.63 dB (`signoff sim` function at ss_hot with `--samples 10`).
-- Attempt 7, kept: attempt 6 with Rb at 3 um (about 780 ohm). The improvement at ss_hot rose to 21.45 dB, 21.08 dB at its lowest of 10 samples, and the notch depth to 22.55 dB; K at ff_cold fell to 3.75, and to 1.74 at its lowest of 10 samples, under its design target of 2.
+- Attempt 7: attempt 6 with Rb at 3 um (about 780 ohm). The improvement at ss_hot rose to 21.45 dB, 21.08 dB at its lowest of 10 samples, and the notch depth to 22.55 dB; K at ff_cold fell to 3.75, and to 1.74 at its lowest of 10 samples, under its design target of 2.
 
-Since attempt 6 the noise figure row is met at every corner with every leaf extracted. The tail current at code 0 fell by about 20% with the longer R_q, so the tail's design values were taken again from the noise bench at each corner's trimmed code.
+Attempt 7 left the notch leaf's own depth row unmet at the slow corners; the kept design adds the wider bank switches and Rb at 3.5 um of Notch leaf depth after the band retune. Since attempt 6 the noise figure row is met at every corner with every leaf extracted. The tail current at code 0 fell by about 20% with the longer R_q, so the tail's design values were taken again from the noise bench at each corner's trimmed code.
 
 ## Gain step at the end of the precharge window
 
