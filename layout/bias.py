@@ -144,21 +144,10 @@ class Channel:
         self.far = y + direction * len(tracks) * TRACK_PITCH
 
     def drop(self, x, y, net):
-        """A Metal2 vertical from (x, y) to the net's track, with its via onto the track.
-
-        Drops from both sides can meet on one track: the later one then joins the earlier via on Metal2,
-        since overlapping cuts would merge into an illegal Via2.
-        """
+        """A Metal2 vertical from (x, y) to the net's track, with its via onto the track."""
         track = self.y[net]
         self.drawing.vertical("Metal2", x, y, track, net)
-        near = [other for other in self.vias.setdefault(net, []) if abs(other - x) < PAD + 0.22]
-        if near:
-            other = near[0]
-            self.drawing.rect("Metal2", min(x, other) - PAD / 2, track - PAD / 2, max(x, other) + PAD / 2,
-                              track + PAD / 2, net)
-        else:
-            self.drawing.stack("Metal2", "Metal3", x, track, net, height=PAD)
-            self.vias[net].append(x)
+        self.drawing.track_via(self.vias.setdefault(net, []), x, track, net)
         self.span[net].append(x)
 
     def reach(self, x, net):

@@ -162,6 +162,22 @@ class Drawing:
         """Via cuts from lower to upper metal at one point."""
         self.via(lower, upper, x - width / 2, y - height / 2, x + width / 2, y + height / 2, net)
 
+    def track_via(self, vias, x, track, net):
+        """A Metal2-Metal3 via onto a track at x, or a Metal2 join to an earlier via of the net there.
+
+        Two drops of one net can meet on a track from both sides; two cuts closer than 0.22 um would break
+        the Via2 spacing rule, so the later drop joins the earlier via on Metal2. vias lists the track's
+        via positions of that net and grows with each new via.
+        """
+        near = [other for other in vias if abs(other - x) < PAD + 0.22]
+        if near:
+            other = near[0]
+            self.rect("Metal2", min(x, other) - PAD / 2, track - PAD / 2, max(x, other) + PAD / 2, track + PAD / 2,
+                      net)
+        else:
+            self.stack("Metal2", "Metal3", x, track, net, height=PAD)
+            vias.append(x)
+
     def vertical(self, layer, x, y1, y2, net, width=WIRE):
         self.rect(layer, x - width / 2, y1, x + width / 2, y2, net)
 

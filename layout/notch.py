@@ -136,22 +136,12 @@ class Channel:
         self.layers = layers or {}
 
     def drop(self, x, y, net):
-        """A Metal2 vertical from (x, y) to the net's track, with its via onto the track.
-
-        Drops from both sides can meet on one track: the later one then joins the earlier via on Metal2,
-        since two cuts closer than 0.22 um break the Via2 spacing rule.
-        """
+        """A Metal2 vertical from (x, y) to the net's track, with its via onto the track."""
         track = self.y[net]
         self.drawing.vertical("Metal2", x, y, track, net)
         layer = self.layers.get(net, "Metal3")
-        near = [other for other in self.vias[net] if abs(other - x) < PAD + 0.22]
-        if layer == "Metal3" and near:
-            other = near[0]
-            self.drawing.rect("Metal2", min(x, other) - PAD / 2, track - PAD / 2, max(x, other) + PAD / 2,
-                              track + PAD / 2, net)
-        elif layer == "Metal3":
-            self.drawing.stack("Metal2", "Metal3", x, track, net, height=PAD)
-            self.vias[net].append(x)
+        if layer == "Metal3":
+            self.drawing.track_via(self.vias[net], x, track, net)
         else:
             # pads flat along the track above Metal3, so that the track has no notch
             self.drawing.via("Metal2", "Metal3", x - PAD / 2, track - 0.25, x + PAD / 2, track + 0.25, net)
