@@ -68,6 +68,10 @@ The one-shot's first inverter, MPI5 4 um over MNI5 0.3 um, switched close to VDD
 
 With MSU2 at 1 um on VN and MSU1 a weak pull-up, the start-up node X stayed high enough at ff_cold for MSU4 to go on injecting into VN after start-up, which raised the loop current by about 15%: the tail at code 6 read 94.5 uA, and 81.9 uA with MSU4 removed from the same extracted netlist (ngspice operating point on the trim bench's deck at ff_cold). The tail's design value at ff_cold had been taken from that perturbed state. MSU2 is now 4 um by 0.5 um with its gate on the tail gate line, MSU1 0.5 um by 0.7 um and MSU4 4 um: X sits 93 mV under VN at ff_cold and MSU4 carries 0.1 pA. The design value at ff_cold is now 59.6 uA at code 0, from the trim bench.
 
+## Via2 spacing at the start-up columns
+
+With MSU2's gate moved to the tail gate line VTG, MPD3's drain and MSU2's gate dropped onto the same middle-channel track 0.1 um apart, and their two Via2 cuts broke the 0.22 um spacing rule (`signoff run signoff/notch.toml`, DRC). The notch leaf's channels now join a later drop to an earlier via of the same net on Metal2, as the bias leaf's already did; both use one shared drawing step.
+
 ## Notch leaf depth after the band retune
 
 After the band retune (attempt 7 of Noise figure at the band edge), the notch leaf's own configuration, with the other leaves from their schematics, read 19.17 dB of notch depth at ss_hot and about 19.8 dB at ss_cold against 20 dB, while the whole extracted core read 22.5 dB (`signoff run signoff/notch.toml`). With the schematic gain stage S21 peaks about 1.7 dB higher and the floor at the notch about 0.6 dB higher. The notch block bench gave k of 0.41 at ss_hot and 0.89 at ff_cold at code 4: the loop's gm R_q moved from 0.94 to 1.28 over the corners, with DIBL and the inversion level of MN1 and MN2 at L = 0.6 um, and R_q moves by about 10% with the kit's rppd corner. Every attempt below was run on the extracted leaves.
