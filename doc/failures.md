@@ -70,7 +70,7 @@ With MSU2 at 1 um on VN and MSU1 a weak pull-up, the start-up node X stayed high
 
 ## Via2 spacing at the start-up columns
 
-With MSU2's gate moved to the tail gate line VTG, MPD3's drain and MSU2's gate dropped onto the same middle-channel track 0.1 um apart, and their two Via2 cuts broke the 0.22 um spacing rule (`signoff run signoff/notch.toml`, DRC). The notch leaf's channels now join a later drop to an earlier via of the same net on Metal2, as the bias leaf's already did; both use one shared drawing step.
+After the start-up devices were resized and MSU2's gate moved to the tail gate line VTG, two drops of one net met on the same logic-channel track 0.1 um apart, and their two Via2 cuts broke the 0.22 um spacing rule (`signoff run signoff/notch.toml`, DRC). The notch leaf's channels now join a later drop to an earlier via of the same net on Metal2, as the bias leaf's already did; both use one shared drawing step.
 
 ## Notch leaf depth after the band retune
 
