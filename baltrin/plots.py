@@ -8,7 +8,7 @@ import matplotlib
 import matplotlib.pyplot as plt
 import numpy as np
 
-from baltrin import measure, model
+from baltrin import measure, model, trim
 from baltrin.post import BAND, WAKEUP_EDGE, WAKEUP_HZ
 
 # files only, no display
@@ -199,15 +199,11 @@ def plot_noise(curves, rows, path):
 def load_notch(folder, corner=NOTCH_CORNER):
     check_extracted(folder, "trim", corner)
     base = Path(folder) / corner
-    levels = [abs(measure.column(measure.read_columns(base / f"level_c{code}.txt"), "v(out)")[0])
-              for code in CODES]
-    kept = measure.trim_code(levels)
+    sweeps = [trim.read_sweep(base, code) for code in CODES]
+    kept = measure.trim_code([sweep.level for sweep in sweeps])
     responses = {}
-    for code in CODES:
-        band = measure.read_columns(base / f"band_c{code}.txt")
-        notch = measure.read_columns(base / f"notch_c{code}.txt")
-        parts = [measure.column(band, "frequency"), measure.column(band, "v(out)"),
-                 measure.column(notch, "frequency"), measure.column(notch, "v(out)")]
+    for code, sweep in zip(CODES, sweeps):
+        parts = [sweep.band_frequency, sweep.band, sweep.notch_frequency, sweep.notch]
         frequency, response = trim_response(*parts)
         centre, depth = measure.notch(*parts)
         responses[code] = (frequency, response, centre, depth)

@@ -5,7 +5,10 @@ import re
 import subprocess
 import sys
 import tomllib
+from collections import namedtuple
 from pathlib import Path
+
+import numpy as np
 
 from baltrin import measure
 
@@ -13,6 +16,15 @@ ROOT = Path.cwd()
 CONFIG = ROOT / "signoff" / "baltrin.toml"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# One sweep a code, since each sweep costs an operating point. Its 5 MHz grid holds the 5.5 GHz level, the band's
+# 25 MHz points and the notch's 10 MHz points.
+SWEEP = (3.1e9, 6.5e9, 681)
+LEVEL_HZ = 5.5e9
+BAND = (3.1e9, 4.8e9, 69)
+NOTCH = (4.8e9, 6.5e9, 171)
+
+Sweep = namedtuple("Sweep", "level band_frequency band notch_frequency notch")
 
 # models, leaves, environment, and the LNA between its ports
 PREAMBLE = """.include {header}
@@ -25,7 +37,7 @@ Vsupply sup 0 {{vdd}}
 Xlna src out sup lna_enabled
 """
 
-SWEEPS = """* Trim levels and notch sweeps at every code
+SWEEPS = """* Trim sweep at every code
 {preamble}
 .control
 set wr_singlescale
@@ -33,12 +45,8 @@ set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7
   alterparam trimcode = $code
   reset
-  ac lin 1 5.5g 5.5g
-  wrdata level_c{{$code}}.txt v(out)
-  ac lin 69 3.1g 4.8g
-  wrdata band_c{{$code}}.txt v(out)
-  ac lin 171 4.8g 6.5g
-  wrdata notch_c{{$code}}.txt v(out)
+  ac lin {points} {low} {high}
+  wrdata sweep_c{{$code}}.txt v(out)
   destroy all
 end
 .endc
@@ -82,6 +90,31 @@ def run(folder, name, text):
     return result.stdout
 
 
+def grid_points(frequency, values, low, high, points):
+    """The points of a linear sweep from low to high Hz, taken from a sweep on a finer grid that holds them."""
+    wanted = np.linspace(low, high, points)
+    step = (high - low) / (points - 1) if points > 1 else high
+    index = np.clip(np.searchsorted(frequency, wanted), 1, frequency.size - 1)
+    index -= np.abs(frequency[index - 1] - wanted) < np.abs(frequency[index] - wanted)
+    if np.any(np.abs(frequency[index] - wanted) > 1e-6 * step):
+        raise measure.MeasurementError(f"the sweep does not hold the {points} points from {low / 1e9:g} to "
+                                       f"{high / 1e9:g} GHz")
+    return frequency[index], values[index]
+
+
+def read_sweep(folder, code):
+    """One code's sweep, split into the 5.5 GHz level and the band and notch points that the figures read."""
+    columns = measure.read_columns(Path(folder) / f"sweep_c{code}.txt")
+    frequency = np.real(measure.column(columns, "frequency"))
+    output = measure.column(columns, "v(out)")
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasurementError(f"the sweep of code {code} is not a rising frequency sweep")
+    _, level = grid_points(frequency, output, LEVEL_HZ, LEVEL_HZ, 1)
+    band_frequency, band = grid_points(frequency, output, *BAND)
+    notch_frequency, notch = grid_points(frequency, output, *NOTCH)
+    return Sweep(abs(level[0]), band_frequency, band, notch_frequency, notch)
+
+
 def print_tail(output):
     """Pass on the tail current figures that a run printed."""
     for line in output.splitlines():
@@ -99,19 +132,18 @@ def main():
     spice_init(folder)
 
     # sweep every code
-    run(folder, "sweeps.sp", SWEEPS.format(preamble=preamble))
-    levels = []
-    for code in range(8):
-        columns = measure.read_columns(folder / f"level_c{code}.txt")
-        levels.append(abs(measure.column(columns, "v(out)")[0]))
+    low, high, points = SWEEP
+    run(folder, "sweeps.sp", SWEEPS.format(preamble=preamble, low=f"{low / 1e9:g}g", high=f"{high / 1e9:g}g",
+                                           points=points))
+    sweeps = [read_sweep(folder, code) for code in range(8)]
+    levels = [sweep.level for sweep in sweeps]
     code = measure.trim_code(levels)
     print(f"trim: levels at 5.5 GHz {', '.join(f'{level:.4g}' for level in levels)}, keeps code {code}",
           file=sys.stderr)
 
     # notch at the kept code
-    band = measure.read_columns(folder / f"band_c{code}.txt")
-    notch = measure.read_columns(folder / f"notch_c{code}.txt")
-    centre, depth = measure.notch(band["frequency"], band["v(out)"], notch["frequency"], notch["v(out)"])
+    kept = sweeps[code]
+    centre, depth = measure.notch(kept.band_frequency, kept.band, kept.notch_frequency, kept.notch)
     print(f"trim_code = {code}")
     print(f"notch_center_ghz = {centre / 1e9:.4f}")
     print(f"notch_depth_db = {depth:.3f}")

@@ -5,7 +5,7 @@ import json
 import numpy as np
 import pytest
 
-from baltrin import measure, model, plots
+from baltrin import measure, model, plots, trim
 from baltrin.measure import MeasurementError
 from conftest import ROOT
 from test_model import ideal_parameters
@@ -51,13 +51,10 @@ def write_data_set(root):
         write_columns(folder / "noise.txt", ["frequency", "inoise_spectrum"], frequency, SOURCE_NOISE * np.ones(35))
         for code in range(8):
             centre = 5.2e9 + 0.1e9 * code
-            write_columns(folder / f"level_c{code}.txt", ["frequency", "v(out)", "v(out)"],
-                          [5.5e9], [abs(5.5e9 - centre) / 1e9 + 0.01], [0.0])
-            for name, low, high, points in (("band", 3.1e9, 4.8e9, 69), ("notch", 4.8e9, 6.5e9, 171)):
-                frequency = np.linspace(low, high, points)
-                output = 2.5 * (np.abs(frequency - centre) / 1e9 + 0.02)
-                write_columns(folder / f"{name}_c{code}.txt", ["frequency", "v(out)", "v(out)"],
-                              frequency, output, np.zeros(points))
+            frequency = np.linspace(*trim.SWEEP)
+            output = 2.5 * (np.abs(frequency - centre) / 1e9 + 0.02)
+            write_columns(folder / f"sweep_c{code}.txt", ["frequency", "v(out)", "v(out)"],
+                          frequency, output, np.zeros(frequency.size))
         time = np.arange(0, 105e-9 + 1e-15, 10e-12)
         for case in ("switched", "on"):
             after_edge = np.clip(time - plots.WAKEUP_EDGE, 0, None)
@@ -126,7 +123,7 @@ def test_known_data_set_gives_five_small_plots(tmp_path, capsys):
         assert 0 < path.stat().st_size < 200_000
 
 
-@pytest.mark.parametrize("name", ["ss_hot/noise.txt", "tt/notch_c5.txt", "ss_cold/wakeup_on.txt",
+@pytest.mark.parametrize("name", ["ss_hot/noise.txt", "tt/sweep_c5.txt", "ss_cold/wakeup_on.txt",
                                   "ff_cold/sparam_cells.spice", "ff_hot/model_parameters.json"])
 def test_missing_file_fails(tmp_path, capsys, name):
     print(f"plots without {name}")
