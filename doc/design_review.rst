@@ -130,17 +130,17 @@ The R and S findings came from reading the plan before any circuit existed, the 
    * - C1
      - Supply crossed with process and temperature: ss at -40 C and 1.32 V, ff at 85 C and 1.08 V. The disabled LNA's operating point at ss, -40 C, 1.32 V did not converge.
      - blocks wakeup
-     - The 1e12 ohm rshunt of F6. Every row of the four shortest benches is then met; the lowest S21 is 13.9 dB at ff, 85 C, 1.08 V.
-     - Crossings, Figures (make crossings). The ss_cold_high wakeup, ss_cold_bcs wakeup and ff_hot_low trim runs were repeated after the shunt was added; the other runs predate it.
+     - The 1e12 ohm rshunt of F6. Every row of the four shortest benches is then met; on the kept design the lowest S21 there is 17.2 dB at ff, 85 C, 1.08 V.
+     - Crossings, Figures (make crossings, rerun whole on the kept design).
    * - C2
      - Passives against transistors: ss with bcs resistors and capacitors, ff with wcs, each at -40 and 85 C.
      - costs margin
-     - None needed: every row is met. The shallowest notch is 20.8 dB at ss, 85 C with bcs passives, and the slowest wake-up 68 ns at ss, -40 C with bcs passives.
+     - None needed: every row is met. On the kept design the shallowest notch is 22.1 dB at ss, 85 C with bcs passives, and the slowest wake-up 19 ns.
      - Crossings, Figures (make crossings).
    * - C3
      - Coils whose series resistance follows aluminium (3.53e-3 per K, Q of 10 at 27 C), at ff_cold and ss_hot.
      - can reach oscillation
-     - None needed: at ff_cold k is 0.88 at the trimmed code, K 3.16 and the kick residual -144.6 dB; at ss_hot k is 0.34 and the notch depth 21.2 dB. An R_q partly of rhigh would let the loop's gm track the coil loss over temperature; it was not tried.
+     - None needed: on the kept design k is 0.94 at ff_cold at the trimmed code, K 3.11 and the kick residual -142.9 dB; at ss_hot k is 0.34 and the notch depth 21.7 dB. An R_q partly of rhigh would let the loop's gm track the coil loss over temperature; it was not tried.
      - Crossings, Figures (make crossings).
    * - F8
      - The whole LNA at tt with a 0.5 nH supply feed: the follower's and node B's RF currents return through the VDD pin, which swings about 1.8 times the RF input at 3.6 GHz and feeds back into nodes A and B. A model that takes the supply as an ideal ground reads 1.3 dB high at 4 GHz.

@@ -19,49 +19,49 @@ Each leaf's shortest whole-LNA bench runs once at each crossing of process, supp
 
 | Crossing | Bench | Figure | Value | Limit | Verdict |
 |---|---|---|---|---|---|
-| ss_cold_high | sparam | s21_min_db | 18.1 | at least 10 | met |
-| ss_cold_high | sparam | s11_max_db | -11.23 | at most -7 | met |
-| ss_cold_high | stability | k_min | 5.402 | at least 1 | met |
-| ss_cold_high | trim | notch_center_ghz | 5.561 | at least 5.3 and at most 5.7 | met |
-| ss_cold_high | trim | notch_depth_db | 24.56 | at least 20 | met |
-| ss_cold_high | wakeup | wakeup_ns | 24 | at most 200 | met |
-| ff_hot_low | sparam | s21_min_db | 13.86 | at least 10 | met |
-| ff_hot_low | sparam | s11_max_db | -12.55 | at most -7 | met |
-| ff_hot_low | stability | k_min | 5.66 | at least 1 | met |
-| ff_hot_low | trim | notch_center_ghz | 5.511 | at least 5.3 and at most 5.7 | met |
-| ff_hot_low | trim | notch_depth_db | 22.03 | at least 20 | met |
-| ff_hot_low | wakeup | wakeup_ns | 30 | at most 200 | met |
-| ss_cold_bcs | sparam | s21_min_db | 14.47 | at least 10 | met |
-| ss_cold_bcs | sparam | s11_max_db | -12.65 | at most -7 | met |
-| ss_cold_bcs | stability | k_min | 6.218 | at least 1 | met |
-| ss_cold_bcs | trim | notch_center_ghz | 5.539 | at least 5.3 and at most 5.7 | met |
-| ss_cold_bcs | trim | notch_depth_db | 22.2 | at least 20 | met |
-| ss_cold_bcs | wakeup | wakeup_ns | 68 | at most 200 | met |
-| ss_hot_bcs | sparam | s21_min_db | 12.63 | at least 10 | met |
-| ss_hot_bcs | sparam | s11_max_db | -13.72 | at most -7 | met |
-| ss_hot_bcs | stability | k_min | 7.1 | at least 1 | met |
-| ss_hot_bcs | trim | notch_center_ghz | 5.53 | at least 5.3 and at most 5.7 | met |
-| ss_hot_bcs | trim | notch_depth_db | 20.82 | at least 20 | met |
-| ss_hot_bcs | wakeup | wakeup_ns | 58 | at most 200 | met |
-| ff_cold_wcs | sparam | s21_min_db | 18.78 | at least 10 | met |
+| ss_cold_high | sparam | s21_min_db | 21.31 | at least 10 | met |
+| ss_cold_high | sparam | s11_max_db | -10.78 | at most -7 | met |
+| ss_cold_high | stability | k_min | 4.797 | at least 1 | met |
+| ss_cold_high | trim | notch_center_ghz | 5.532 | at least 5.3 and at most 5.7 | met |
+| ss_cold_high | trim | notch_depth_db | 23.76 | at least 20 | met |
+| ss_cold_high | wakeup | wakeup_ns | 19 | at most 200 | met |
+| ff_hot_low | sparam | s21_min_db | 17.22 | at least 10 | met |
+| ff_hot_low | sparam | s11_max_db | -12.71 | at most -7 | met |
+| ff_hot_low | stability | k_min | 5.394 | at least 1 | met |
+| ff_hot_low | trim | notch_center_ghz | 5.487 | at least 5.3 and at most 5.7 | met |
+| ff_hot_low | trim | notch_depth_db | 22.85 | at least 20 | met |
+| ff_hot_low | wakeup | wakeup_ns | 15 | at most 200 | met |
+| ss_cold_bcs | sparam | s21_min_db | 18.05 | at least 10 | met |
+| ss_cold_bcs | sparam | s11_max_db | -12.51 | at most -7 | met |
+| ss_cold_bcs | stability | k_min | 5.759 | at least 1 | met |
+| ss_cold_bcs | trim | notch_center_ghz | 5.519 | at least 5.3 and at most 5.7 | met |
+| ss_cold_bcs | trim | notch_depth_db | 23.05 | at least 20 | met |
+| ss_cold_bcs | wakeup | wakeup_ns | 19 | at most 200 | met |
+| ss_hot_bcs | sparam | s21_min_db | 16.16 | at least 10 | met |
+| ss_hot_bcs | sparam | s11_max_db | -13.24 | at most -7 | met |
+| ss_hot_bcs | stability | k_min | 6.472 | at least 1 | met |
+| ss_hot_bcs | trim | notch_center_ghz | 5.511 | at least 5.3 and at most 5.7 | met |
+| ss_hot_bcs | trim | notch_depth_db | 22.14 | at least 20 | met |
+| ss_hot_bcs | wakeup | wakeup_ns | 17 | at most 200 | met |
+| ff_cold_wcs | sparam | s21_min_db | 21.87 | at least 10 | met |
 | ff_cold_wcs | sparam | s11_max_db | -10.44 | at most -7 | met |
-| ff_cold_wcs | stability | k_min | 4.485 | at least 1 | met |
-| ff_cold_wcs | trim | notch_center_ghz | 5.547 | at least 5.3 and at most 5.7 | met |
-| ff_cold_wcs | trim | notch_depth_db | 26.1 | at least 20 | met |
-| ff_cold_wcs | wakeup | wakeup_ns | 21 | at most 200 | met |
-| ff_hot_wcs | sparam | s21_min_db | 17.29 | at least 10 | met |
-| ff_hot_wcs | sparam | s11_max_db | -11.46 | at most -7 | met |
-| ff_hot_wcs | stability | k_min | 5.115 | at least 1 | met |
-| ff_hot_wcs | trim | notch_center_ghz | 5.551 | at least 5.3 and at most 5.7 | met |
-| ff_hot_wcs | trim | notch_depth_db | 23.75 | at least 20 | met |
-| ff_hot_wcs | wakeup | wakeup_ns | 18 | at most 200 | met |
-| ff_cold | kick | residual_db | -144.6 | at most -40 | met |
-| ff_cold | notch_block | k at trimmed code 6 | 0.883 | | reported |
-| ff_cold | stability | k_min | 3.161 | at least 1 | met |
-| ff_cold | trim | notch_center_ghz | 5.516 | at least 5.3 and at most 5.7 | met |
-| ff_cold | trim | notch_depth_db | 30.64 | at least 20 | met |
-| ss_hot | kick | residual_db | -136.3 | at most -40 | met |
-| ss_hot | notch_block | k at trimmed code 2 | 0.3443 | | reported |
-| ss_hot | stability | k_min | 8.737 | at least 1 | met |
-| ss_hot | trim | notch_center_ghz | 5.564 | at least 5.3 and at most 5.7 | met |
-| ss_hot | trim | notch_depth_db | 21.22 | at least 20 | met |
+| ff_cold_wcs | stability | k_min | 4.083 | at least 1 | met |
+| ff_cold_wcs | trim | notch_center_ghz | 5.517 | at least 5.3 and at most 5.7 | met |
+| ff_cold_wcs | trim | notch_depth_db | 24.45 | at least 20 | met |
+| ff_cold_wcs | wakeup | wakeup_ns | 16 | at most 200 | met |
+| ff_hot_wcs | sparam | s21_min_db | 20.28 | at least 10 | met |
+| ff_hot_wcs | sparam | s11_max_db | -11.06 | at most -7 | met |
+| ff_hot_wcs | stability | k_min | 4.513 | at least 1 | met |
+| ff_hot_wcs | trim | notch_center_ghz | 5.517 | at least 5.3 and at most 5.7 | met |
+| ff_hot_wcs | trim | notch_depth_db | 23.69 | at least 20 | met |
+| ff_hot_wcs | wakeup | wakeup_ns | 16 | at most 200 | met |
+| ff_cold | kick | residual_db | -142.9 | at most -40 | met |
+| ff_cold | notch_block | k at trimmed code 6 | 0.9417 | | reported |
+| ff_cold | stability | k_min | 3.108 | at least 1 | met |
+| ff_cold | trim | notch_center_ghz | 5.488 | at least 5.3 and at most 5.7 | met |
+| ff_cold | trim | notch_depth_db | 32.01 | at least 20 | met |
+| ss_hot | kick | residual_db | -134.7 | at most -40 | met |
+| ss_hot | notch_block | k at trimmed code 1 | 0.3423 | | reported |
+| ss_hot | stability | k_min | 7.241 | at least 1 | met |
+| ss_hot | trim | notch_center_ghz | 5.536 | at least 5.3 and at most 5.7 | met |
+| ss_hot | trim | notch_depth_db | 21.67 | at least 20 | met |

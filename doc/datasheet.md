@@ -113,11 +113,11 @@ These come from the model bench of the CI run of the Results, at each corner. Yo
 | Gain envelope after the enable edge, tt and ss_cold | doc/datasheet_wakeup.png |
 | Model against transistors, and notch centre over code and corner | doc/datasheet_model.png |
 
-`make datasheet` reruns the benches behind these curves at the five corners, writes a Touchstone file per corner (0.1 to 10 GHz) into build/touchstone/, and redraws the curves. The curves shown were drawn by `python3 -m baltrin.plots` from the run folders of the CI run of the Results, copied into build/datasheet/ as `make datasheet` lays them out; `make datasheet` itself was not rerun for this design.
+`make datasheet` reruns the benches behind these curves at the five corners, writes a Touchstone file per corner (0.1 to 10 GHz) into build/touchstone/, and redraws the curves. It was rerun for the kept design on the tree of commit 7c4f724, and drew the same five pictures, byte for byte, as `python3 -m baltrin.plots` had drawn from the run folders of the CI run of 87cf1f3.
 
 ## Crossings
 
-Each leaf's shortest bench was also run outside CI at six crossings of process, supply, temperature and passive corners, and with aluminium coils at ff_cold and ss_hot (Crossings). Every figure met its limit. The shallowest notch was 20.8 dB at ss_hot with the resistors and capacitors at their fast corner, and the lowest S21 12.6 dB there. With aluminium coils, k reached 0.88 at ff_cold with K still 3.16. These runs were made on the design before the band retune (Lf 14 nH, Ld1 4 nH, the first bank switches) and were not rerun for the kept design, whose notch is shallower at the slow corners; `make crossings` redoes them.
+Each leaf's shortest bench was also run outside CI at six crossings of process, supply, temperature and passive corners, and with aluminium coils at ff_cold and ss_hot (Crossings, from `make crossings` on the tree of commit 7c4f724, every leaf extracted). Every figure met its limit. The shallowest notch was 21.67 dB at ss_hot with aluminium coils, and 22.14 dB at ss_hot with the resistors and capacitors at their fast corner, where S21 was also lowest at 16.16 dB. Wake-up took 15 to 19 ns at every crossing. With aluminium coils the coil loss at -40 C falls to about three quarters of its 27 C value, so k reached 0.94 at ff_cold at the trimmed code 6 (notch block bench), against the 1 at which the trap would oscillate. Rollett K there was still 3.11 and the kick residual -142.9 dB. The benches' tail ratios at the crossings are read against the design value of the locked corner with the same supply and temperature, so they span 0.73 to 1.44 and are not judged.
 
 ## Layout
 
