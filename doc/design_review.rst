@@ -181,6 +181,6 @@ The R and S findings came from reading the plan before any circuit existed, the 
      - Kick took about 9 minutes a corner, wakeup 7 and loop 4, most of CI's CPU time, and a CI run took 32 minutes.
      - costs CI time
      - Each long bench runs only the window that its row reads and saves only the nodes its figure reads, after each reset: kick at 10 ps steps (see R10) from a kick at 2 ns, loop at 50 ps to 200 ns after a step at 2 ns, wakeup to 20 ns past the longest wake-up that the row allows. The wakeup bench stays at 10 ps, since the solver's own steps moved the figure at ss_cold. The six configurations run side by side.
-     - The whole CI run's time and each bench's time per corner in the README, CI. The run of the kept design took 43 minutes, so the 25 minute aim is still missed: the wakeup bench's CPU time doubles when it shares the cores.
+     - The whole CI run's time and each bench's time per corner in the README, CI. The trim bench sweeps each code once, and operating points start at gmin stepping (Design failures, CI over its time aim); the CI run of commit aac5e1d took 13 min 9 s on 8 cores.
 
 Moving the trap to node B would ease noise, but the specification places it at the inter-stage node, so the noise is met there instead.

@@ -20,7 +20,7 @@ Baltrin is a 3.1 to 4.8 GHz low-noise amplifier for the receiver of a duty-cycle
 
 ## Results
 
-Every figure below comes from one CI run on a fresh clone of commit 87cf1f3 (`.ci/run`, which runs `make test`), with every leaf extracted from its layout (capacitance only), the coils lumped and the top-level wires estimated, except the rows marked model. Each figure is the worst over the five corners, or over 10 fixed-seed mismatch samples where the row says so. The run ended SIGNOFF OPEN for signoff/baltrin.toml, with only the notch-tracking search's rows open as not built, and SIGNOFF PASS for each leaf's configuration.
+Every figure below comes from one CI run on a fresh clone of commit aac5e1d (`.ci/run`, which runs `make test`), with every leaf extracted from its layout (capacitance only), the coils lumped and the top-level wires estimated, except the rows marked model. Each figure is the worst over the five corners, or over 10 fixed-seed mismatch samples where the row says so. The run ended SIGNOFF OPEN for signoff/baltrin.toml, with only the notch-tracking search's rows open as not built, and SIGNOFF PASS for each leaf's configuration.
 
 | Row | Limit | Worst figure | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -127,29 +127,31 @@ Each fault is a patch that signoff applies to a copy of the project; the check n
 
 CI runs `.ci/run`, which installs the Python packages and runs `make test`.
 
-The last CI run, on a fresh clone of commit 87cf1f3 with an empty HOME, took 43 min 25 s on 8 cores with nothing else running, and ended with exit 0 as the Results say. That is over the 25 minute aim: the spec check of signoff/baltrin.toml took 35 min and its two circuit faults 8 min, and the wakeup bench, at 10 ps steps over 225 ns twice a corner, took more than twice its CPU time of a run alone. Bringing CI within 25 minutes is still open.
+The last CI run, on a fresh clone of commit aac5e1d with an empty HOME, took 13 min 9 s on a machine with 8 cores and nothing else running, 13 min 7 s of it in `make test`, and ended with exit 0 as the Results say. Its runs took 94 CPU minutes in all.
 
 CPU minutes of each bench per corner in that run, from its run folders (`python3 -m baltrin.bench_times`, which `.ci/run` calls at its end), with the 8 cores shared among every configuration's runs; a count in brackets is the runs of a mismatch row:
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Total |
 |---|---|---|---|---|---|---|
-| wakeup | 13.6 | 13.5 | 13.8 | 12.9 | 13.3 | 67.1 |
-| trim | 25.5 (11) | 2.1 | 25.9 (11) | 2.2 | 2.2 | 58.0 |
-| function | 5.2 | 5.5 | 5.3 | 5.3 | 5.3 | 26.6 |
-| model | 4.1 | 4.6 | 4.5 | 4.5 | 4.2 | 21.8 |
-| stability | 1.0 | 1.0 | 0.9 | 9.5 (11) | 1.0 | 13.4 |
-| startup | 2.3 | 2.4 | 2.2 | 2.4 | 2.3 | 11.5 |
-| loop | 1.8 | 2.0 | 1.9 | 2.1 | 1.8 | 9.6 |
-| kick | 1.8 | 1.7 | 1.8 | 1.8 | 1.7 | 8.9 |
-| sparam | 1.2 | 1.2 | 1.2 | 1.2 | 1.1 | 5.9 |
-| noise | 1.0 | 1.2 | 1.1 | 1.1 | 1.2 | 5.6 |
-| iip3 | 2.6 | | | | | 2.6 |
-| power | 1.1 | | | | | 1.1 |
-| powerdown | | | | | 0.4 | 0.4 |
-| model, fault coupling_capacitor_length | 4.5 | 4.9 | 4.7 | 4.4 | 3.5 | 22.1 |
-| sparam, fault notch_tail_clamp_enable | 1.3 | 1.4 | 1.4 | 1.4 | 1.3 | 6.8 |
-| wakeup, bias leaf | 5.7 | 5.1 | 5.1 | 5.1 | 5.2 | 26.2 |
-| trim, notch leaf | 1.0 | 1.2 | 1.1 | 1.1 | 1.1 | 5.5 |
-| stability, buffer leaf | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 | 3.0 |
-| sparam, gain_stage leaf | 0.6 | 0.7 | 0.6 | 0.6 | 0.6 | 3.1 |
-| sparam, input_stage leaf | 0.5 | 0.6 | 0.5 | 0.5 | 0.5 | 2.6 |
+| wakeup | 7.3 | 7.1 | 6.8 | 6.9 | 6.8 | 34.9 |
+| function | 2.3 | 2.3 | 2.3 | 2.2 | 2.3 | 11.5 |
+| trim | 2.5 (11) | 0.2 | 2.8 (11) | 0.2 | 0.2 | 6.0 |
+| startup | 1.1 | 1.2 | 1.0 | 1.3 | 1.2 | 5.8 |
+| kick | 1.0 | 0.9 | 0.8 | 1.0 | 1.0 | 4.7 |
+| loop | 0.8 | 0.9 | 0.7 | 0.8 | 0.7 | 3.9 |
+| model | 0.6 | 0.7 | 0.7 | 0.6 | 0.6 | 3.1 |
+| stability | 0.2 | 0.2 | 0.2 | 2.1 (11) | 0.2 | 2.8 |
+| sparam | 0.3 | 0.3 | 0.3 | 0.3 | 0.2 | 1.2 |
+| iip3 | 1.1 | | | | | 1.1 |
+| noise | 0.3 | 0.2 | 0.2 | 0.2 | 0.1 | 1.0 |
+| power | 0.2 | | | | | 0.2 |
+| powerdown | | | | | 0.1 | 0.1 |
+| model, fault coupling_capacitor_length | 0.6 | 0.7 | 0.6 | 0.5 | 0.4 | 2.7 |
+| sparam, fault notch_tail_clamp_enable | 0.2 | 0.2 | 0.3 | 0.3 | 0.2 | 1.2 |
+| wakeup, bias leaf | 2.4 | 2.3 | 2.3 | 2.2 | 2.1 | 11.2 |
+| trim, notch leaf | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.8 |
+| stability, buffer leaf | 0.1 | 0.2 | 0.1 | 0.1 | 0.1 | 0.7 |
+| sparam, gain_stage leaf | 0.1 | 0.2 | 0.1 | 0.1 | 0.1 | 0.7 |
+| sparam, input_stage leaf | 0.1 | 0.2 | 0.1 | 0.1 | 0.1 | 0.7 |
+
+The wakeup bench, two transients of 225 ns at 10 ps steps a corner, takes over a third of the CPU time. Its step is the largest at which the kick bench's known-answer trap still passes, and its window is 5 ns before the edge, the 200 ns that the wake-up row allows and 20 ns for the final gain.

@@ -47,13 +47,13 @@ The notch lands anywhere from about 5.05 to 6.18 GHz depending on the code and t
 1. Apply a 5.5 GHz tone of -40 to -30 dBm at RFIN. At -30 dBm the pair still works in its linear range, and the output near the notch stays above -30 dBm, which a simple detector can read.
 2. Set code 0, wait at least 10 ns, and read the output level at 5.5 GHz. After a code step the bank's pull-ups (100 kohm in rhigh) recharge the released switch nodes, and the 5.5 GHz level settles within 0.1 dB in 5 ns at tt and at ss_cold (extracted leaves, `signoff sim` dwell, code 3 to 4, the step that releases two bits).
 3. Repeat for codes 1 to 7.
-4. Keep the code with the lowest level. Its level lies at least 0.77 dB below both neighbours at every corner (extracted leaves, `signoff sim` trim at the five corners), so a detector that resolves 0.3 dB is enough.
+4. Keep the code with the lowest level. Its nearer neighbour lies only 0.09 dB above it at ss_cold, 0.25 dB at ss_hot, 0.34 dB at tt, 0.68 dB at ff_hot and 1.70 dB at ff_cold, and 0.05 to 0.50 dB in the mismatch samples at tt and ss_hot (5.5 GHz levels of the trim bench's sweeps in the CI run of the Results). Where a detector cannot tell the two apart, either code leaves the 5.5 GHz level within its resolution of the lowest.
 
-The trim benches keep code 4 at tt, code 2 at ss_cold and ss_hot, and code 6 at ff_cold and ff_hot, so codes 0 and 7 are left as margin. If the minimum falls on code 0 or code 7, the notch may lie more than half a step from 5.5 GHz and the rejection there can fall below the specified 20 dB. Keep that end code, because it is still the best the bank can do, and report the trim as at its limit so that the radio can treat the interference rejection as reduced. The notch moves by less than 10 MHz from -40 to 85 C at a given code (model, at the slow and fast corners), so one trim at power-up holds over temperature.
+The trim benches keep code 4 at tt, code 1 at ss_cold and ss_hot, and code 6 at ff_cold and ff_hot, so codes 0 and 7 are left as margin. If the minimum falls on code 0 or code 7, the notch may lie more than half a step from 5.5 GHz and the rejection there can fall below the specified 20 dB. Keep that end code, because it is still the best the bank can do, and report the trim as at its limit so that the radio can treat the interference rejection as reduced. The notch moves by less than 10 MHz from -40 to 85 C at a given code (model, at the slow and fast corners), so one trim at power-up holds over temperature.
 
 ## Results
 
-All figures are from transistors with the five leaves extracted from their layouts (capacitance only), the coils lumped and the top-level wires estimated, unless the table says model. Each comes from one CI run of commit 87cf1f3 (`.ci/run`, `make test`), the model row from its model bench. The margin is the worst corner's distance from the limit. Mismatch rows give the worst of 10 fixed-seed samples at the corner that the row names.
+All figures are from transistors with the five leaves extracted from their layouts (capacitance only), the coils lumped and the top-level wires estimated, unless the table says model. Each comes from one CI run of commit aac5e1d (`.ci/run`, `make test`), the model row from its model bench. The margin is the worst corner's distance from the limit. Mismatch rows give the worst of 10 fixed-seed samples at the corner that the row names.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ All figures are from transistors with the five leaves extracted from their layou
 | Wake-up | at most 200 ns | 17 | 21 | 19 | 14 | 14 | 179 ns |
 | Largest gain change after wake-up | at most 0.3 dB | 0.07 | 0.26 | 0.23 | 0.14 | 0.23 | 0.04 dB |
 | Rollett K, lowest over codes | at least 1 | 5.16 | 5.73 | 6.47 | 3.53 | 4.72 | 2.53 |
-| Kick residual | at most -40 dB | -138.4 | -133.2 | -134.6 | -142.7 | -144.0 | 93 dB |
+| Kick residual | at most -40 dB | -137.3 | -133.2 | -134.7 | -142.0 | -143.5 | 93 dB |
 | Start-up loop ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 0.10 |
 | Loop step ripple | at most -40 dB | -50.1 | -42.7 | -42.4 | -58.8 | -55.5 | 2.4 dB |
 | Model gain at 4 GHz against transistors (model) | at most 1 dB | 0.01 | 0.02 | 0.07 | 0.20 | 0.09 | 0.80 dB |

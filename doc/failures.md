@@ -85,7 +85,12 @@ The notch's depth at the slow corners and the noise figure at ff_hot trade throu
 
 ## CI over its time aim
 
-The bench cuts of the review's finding D5 brought kick to about 0.8 CPU minutes a corner, loop to 0.7 and wakeup to 5.6 in runs alone, but in the CI run of the kept design the whole run took 43 min 25 s on 8 cores: wakeup took 13 to 14 CPU minutes a corner there, and trim's two mismatch rows 25 CPU minutes each, since the runs of every configuration share the cores. No fix has been made yet; the README gives each bench's time per corner from that run.
+The bench cuts of the review's finding D5 brought kick to about 0.8 CPU minutes a corner, loop to 0.7 and wakeup to 5.6 in runs alone, but in the CI run of commit 87cf1f3 the whole run took 43 min 25 s on 8 cores: wakeup took 13 to 14 CPU minutes a corner there, and trim's two mismatch rows 25 CPU minutes each, since the runs of every configuration share the cores.
+
+- Fix 1: the trim bench swept each code three times, once for the 5.5 GHz level, once for the band and once for the notch, and each sweep solved its own operating point. It now sweeps each code once from 3.1 to 6.5 GHz and takes all three from that sweep, with the same figures at tt (`signoff sim` trim, 57 s to 30 s).
+- Fix 2: every operating point ran direct Newton to its 1000-iteration limit, failed, and only then converged by gmin stepping in about 80 iterations (1.7 s of 1.9 s at tt, code 4). Every configuration now sets noopiter, so operating points start at gmin stepping. The solutions agree to 1e-6 of the supply current at the five corners, enabled and disabled, and the trim sweeps to 3e-6 dB; trim at tt fell from 29 s to 15 s, model from 108 s to 33 s and stability from 26 s to 12 s (`signoff sim`, extracted).
+
+The CI run of commit aac5e1d then took 13 min 9 s on 8 cores, with every figure as before except kick residuals near -140 dB, which moved by up to 1.1 dB.
 
 ## Frozen device vector after reset
 
