@@ -47,13 +47,13 @@ Every figure below comes from one CI run on a fresh clone of commit aac5e1d (`.c
 
 Each leaf's own configuration judges one row on the whole LNA with that leaf extracted and the other leaves from their schematics:
 
-| Leaf | Row | Limit | Worst figure | Where | Margin |
-|---|---|---|---|---|---|
-| input_stage | S11, highest in band | at most -7 dB | -10.5 dB | ff_cold | 3.5 dB |
-| gain_stage | S21, lowest in band | at least 10 dB | 16.0 dB | ss_hot | 6.0 dB |
-| notch | notch depth after trim | at least 20 dB | 20.46 dB | ss_hot | 0.46 dB |
-| bias | wake-up | at most 200 ns | 21 ns | ss_cold | 179 ns |
-| buffer | Rollett K, lowest over codes | at least 1 | 4.66 | ff_cold | 3.66 |
+| Leaf | Row | Limit | Worst figure | Where | Margin | Source |
+|---|---|---|---|---|---|---|
+| input_stage | S11, highest in band | at most -7 dB | -10.5 dB | ff_cold | 3.5 dB | leaf extracted, others schematic |
+| gain_stage | S21, lowest in band | at least 10 dB | 16.0 dB | ss_hot | 6.0 dB | leaf extracted, others schematic |
+| notch | notch depth after trim | at least 20 dB | 20.46 dB | ss_hot | 0.46 dB | leaf extracted, others schematic |
+| bias | wake-up | at most 200 ns | 21 ns | ss_cold | 179 ns | leaf extracted, others schematic |
+| buffer | Rollett K, lowest over codes | at least 1 | 4.66 | ff_cold | 3.66 | leaf extracted, others schematic |
 
 The notch-tracking search (its sensor, logic, flow and whole-LNA rows) is not built yet and stands on the pending list. The datasheet gives every corner's figure.
 
@@ -127,7 +127,7 @@ Each fault is a patch that signoff applies to a copy of the project; the check n
 
 CI runs `.ci/run`, which installs the Python packages and runs `make test`.
 
-The last CI run, on a fresh clone of commit aac5e1d with an empty HOME, took 13 min 9 s on a machine with 8 cores and nothing else running, 13 min 7 s of it in `make test`, and ended with exit 0 as the Results say. Its runs took 94 CPU minutes in all.
+The last CI run, on a fresh clone of commit aac5e1d with an empty HOME, took 13 min 9 s on a machine with 8 cores and nothing else running, 13 min 7 s of it in `make test`, and ended with exit 0 as the Results say. Its runs took 94 CPU minutes in all. signoff started the whole LNA's runs in the order of the rows in the specification's limits, whatever the order of the benches in signoff/baltrin.toml, so wakeup, the longest, started about 4 minutes into the spec check and ran into its last minute.
 
 CPU minutes of each bench per corner in that run, from its run folders (`python3 -m baltrin.bench_times`, which `.ci/run` calls at its end), with the 8 cores shared among every configuration's runs; a count in brackets is the runs of a mismatch row:
 
