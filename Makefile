@@ -7,13 +7,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIG := signoff/baltrin.toml
 CONFIGS := $(CONFIG) $(LEAVES:%=signoff/%.toml)
-TYPICAL_BENCHES := function sparam noise trim wakeup power powerdown stability kick startup iip3
+TYPICAL_BENCHES := function sparam noise trim wakeup power powerdown stability kick startup iip3 logic
 CROSSING_BENCHES := sparam stability trim wakeup
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs
 COIL_BENCHES := trim stability kick notch_block
 COIL_CORNERS := ff_cold ss_hot
 
-.PHONY: all netlists layout pictures typical crossings test pytest signoff clean
+.PHONY: all netlists layout pictures typical crossings logic flow test pytest signoff clean
 
 all: netlists layout typical
 
@@ -54,6 +54,13 @@ typical-%:
 	@echo "running $* at tt"
 	@signoff sim $(CONFIG) $* --corner tt
 
+# The search logic's bench around the model, and the stock flow on it, outside signoff
+logic:
+	python3 -m baltrin.logic_bench
+
+flow:
+	python3 -m baltrin.flow
+
 # Crossings outside CI: each bench runs its corners one after another, the benches side by side.
 crossings: netlists layout
 	@mkdir -p build/crossings
@@ -76,7 +83,7 @@ coil-%:
 DATASHEET_BENCHES := sparam noise trim wakeup model
 DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: datasheet
+.PHONY: datasheet model-parameters
 
 # Datasheet curves and Touchstone files: two benches side by side, each bench's corners one after another,
 # since signoff sim empties the bench's run folder.
@@ -99,6 +106,16 @@ datasheet-%:
 	    || { echo "sparam at $$corner wrote no Touchstone file"; exit 1; }; fi; \
 	  if [ $* = model ]; then cp $$run/parameters.json build/datasheet/$$corner/model_parameters.json \
 	    || { echo "model at $$corner wrote no parameters"; exit 1; }; fi; \
+	done
+
+# The logic bench's parameter sets: the model bench at each corner, one after another, since signoff sim empties
+# the bench's run folder.
+model-parameters: netlists layout
+	@for corner in $(DATASHEET_CORNERS); do echo "running model at $$corner"; \
+	  run=build/signoff/baltrin.sim.model/spec/model/$$corner; rm -rf $$run; \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1; \
+	  python3 -m baltrin.search_levels store $$corner $$run/parameters.json benches/logic/parameters/$$corner.json \
+	    || { echo "model at $$corner wrote no parameters"; exit 1; }; \
 	done
 
 test: netlists layout pytest signoff

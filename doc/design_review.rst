@@ -1,7 +1,7 @@
 Design review
 =============
 
-The R and S findings came from reading the plan before any circuit existed, the F findings from building it, the C findings from the crossings, and the D findings from the CI run of the drawn core, its table and its waveforms. The fix column says what the circuit does now, and the last column names the bench or test that covers the case. A case whose covering part is not built yet is on the pending list.
+The R and S findings came from reading the plan before any circuit existed, the F findings from building it, the C findings from the crossings, the D findings from the CI run of the drawn core, its table and its waveforms, the T findings from reading the notch-tracking search's plan, and the B findings from the review of the retuned design and the revised search plan. The fix column says what the circuit does now, and the last column names the bench or test that covers the case. A case whose covering part is not built yet is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -182,5 +182,45 @@ The R and S findings came from reading the plan before any circuit existed, the 
      - costs CI time
      - Each long bench runs only the window that its row reads and saves only the nodes its figure reads, after each reset: kick at 10 ps steps (see R10) from a kick at 2 ns, loop at 50 ps to 200 ns after a step at 2 ns, wakeup to 20 ns past the longest wake-up that the row allows. The wakeup bench stays at 10 ps, since the solver's own steps moved the figure at ss_cold. The six configurations run side by side.
      - The whole CI run's time and each bench's time per corner in the README, CI. The trim bench sweeps each code once, and operating points start at gmin stepping (Design failures, CI over its time aim); the CI run of commit aac5e1d took 13 min 9 s on 8 cores.
+   * - T1
+     - A -50 dBm wanted tone at 4 GHz reaches the output 2.0 to 4.6 dB above the notched interferer, so on a detector that sees the whole band a neighbour code 0.77 dB higher reads only 0.2 to 0.3 dB higher, and at a -40 dBm tone a square-law detector falls 3.7 times short of the step.
+     - blocks the search rows
+     - The search runs on the radio's calibration tone at -30 dBm. The sensor's response at 4 GHz is to lie at least 6 dB below that at 5.5 GHz, and it is to decide a 0.3 dB step at -33 dBm.
+     - search at every corner and sensor_mismatch, each with a -60 dBm wanted tone at 4 GHz. Not built: they wait for the level sensor.
+   * - T2
+     - Following a live interferer at 5.18 GHz keeps code 7 at tt, the noise figure at 4.8 GHz rises to 5.6 to 5.9 dB, and the notch leaves 5.3 to 5.7 GHz.
+     - blocks noise_figure, notch_center
+     - The logic searches only on an accepted SEARCH edge, while the radio applies its 5.5 GHz calibration tone, and never on its own.
+     - The logic bench's cases of SEARCH edges before the wake-up count, SEARCH held high and AUTO low, in which no search starts. search against the trim procedure's code at every corner is not built yet.
+   * - T3
+     - With EN not an input of the logic, EN falling after code 1 made every later level read the dead output and kept code 2 with DONE high, and a search started at the EN edge straddled the precharge release.
+     - blocks function after a search
+     - EN passes a two-flop synchroniser, a SEARCH edge is taken only after 40 cycles of synchronised EN, and EN falling returns the sequencer to its off state with the previous code and DONE low. The end of a search waits two cycles, the synchroniser's depth, so an EN fall before the last decision still aborts it (Design failures, Search ended after EN fell).
+     - The logic bench: EN falling at SENSE_EN, while SAMPLE is high, at the third STROBE, while ATTEN is high and at the last STROBE, each followed by a fresh search; EN falling during the wake-up count; SEARCH edges before the count.
+   * - T4
+     - With no tone all eight levels are equal, and the comparator's offset keeps code 0 or code 7 in place of a good code.
+     - blocks noise_figure or function after a search
+     - Presence is decided after the sweep at codes 0 and 7 with ATTEN high against the held lowest level. If neither end reads higher, the previous code returns and FOUND stays low.
+     - The logic bench's tone-free cases, with flat levels and with 0.2 dB of ripple, offsets of -0.3 to +0.3 dB, after a search that succeeded and from the TRIM pins. The no_tone bench at tt is not built yet.
+   * - T5
+     - About 40 flip-flops clocked at 200 MHz with EN low draw about 170 uA at 1.32 V, against the 5 uA power-down limit, if they share the LNA's supply.
+     - blocks powerdown_current
+     - The logic sits on VDDD, and an sg13g2_lgcp_1 gates its clock once the synchronised EN is low and the sequencer is off. Only the four synchroniser flip-flops of RSTN and EN and the gate itself see the free clock.
+     - The flow bench's standby power with EN low and CLK running; the logic bench checks that the gated clock stops with EN low. powerdown judges the analog macro alone.
+   * - B2
+     - The kept code lies 0.09 dB below its neighbour at ss_cold and 0.05 dB in one ss_hot mismatch sample, so a row on the exact code fails a correct search on a tie.
+     - false failure of the search rows
+     - The rows judge the 5.5 GHz level that the kept code leaves, at most 0.3 dB above the lowest of the eight.
+     - The logic bench checks that level on every corner's model levels and on an exact tie, for every offset under 0.3 dB. search at every corner is not built yet.
+   * - B3
+     - A presence strobe against a fixed reference near a -40 dBm tone lay outside the auto-zero, so a 2 mV offset read a tone that was not there and kept code 0 or 7 with FOUND high.
+     - hides a failure
+     - Presence is a ratio on the auto-zeroed path, codes 0 and 7 attenuated by ATTEN against the held lowest. The search benches start from the procedure's worst code, so a search that keeps the previous code fails.
+     - The logic bench with ATTEN at 4, 5 and 6 dB and the TRIM pins at the highest level's code at every corner. no_tone and search are not built yet.
+   * - B4
+     - A clock gate closed by the synchronised EN alone removes the edge on which the sequencer would see EN low, so SENSE_EN stays high, the notch keeps a trial code, and the next EN rise resumes the search inside the precharge window.
+     - hides a failure of powerdown_current and function
+     - The gate's enable is the synchronised EN or the sequencer out of its off state. That covers a search in progress, and also the wake-up count, which the plan's enable would have left at its end value across an EN fall outside a search, so that the next EN rise took a SEARCH edge at once (seen while writing the logic, not in a run). Inside the macro each sensor control is to be ANDed with EN.
+     - The logic bench checks every sensor control, the code and the gated clock after EN falls, and the planted fault search_clock_gate_enable must fail it. powerdown with the sensor's controls held high waits for the sensor.
 
 Moving the trap to node B would ease noise, but the specification places it at the inter-stage node, so the noise is met there instead.

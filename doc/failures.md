@@ -161,3 +161,7 @@ The first fit of the blocks' admittances solved for a constant and a w^2 term in
 ## Enhancement ratio above the plan's range
 
 The model first took k from the coil's and the bank's loss at the bank's own resonance and printed 1.0 at ff_cold, against about 0.8 from the notch block bench, because that estimate left out the pair's capacitance, T's route and the leaf's other losses. k is now 1 minus the trap's resistance at its series resonance with the pair over the same without the pair's conductance, the definition the notch block bench uses. It gives 0.57 at ss_hot to 0.81 at ff_cold at the kept codes.
+
+## Search ended after EN fell
+
+The first sequencer applied its result on the clock edge that read the last presence decision. EN falling within the two cycles before that edge was still high at the synchroniser's output, so the search ended with DONE and FOUND high on a decision that the sensor, cut by EN inside the macro, had read as low. The logic bench caught it with EN falling 1 ns after the last STROBE. The result now waits two cycles, the synchroniser's depth, so an EN fall before the last decision reaches the sequencer first and aborts the search.
