@@ -13,7 +13,7 @@ CROSSING_CORNERS := ss_cold_high ff_hot_low ss_cold_bcs ss_hot_bcs ff_cold_wcs f
 COIL_BENCHES := trim stability kick notch_block
 COIL_CORNERS := ff_cold ss_hot
 
-.PHONY: all netlists layout pictures typical crossings logic flow test pytest signoff clean
+.PHONY: all netlists layout pictures typical crossings logic flow flow-picture test pytest signoff clean
 
 all: netlists layout typical
 
@@ -60,6 +60,10 @@ logic:
 
 flow:
 	python3 -m baltrin.flow
+
+# Picture of the routed search logic, after make flow
+flow-picture:
+	@LEAVES=search PICTURE_WIDTH=600 $(KLAYOUT) -r layout/picture.py
 
 # Crossings outside CI: each bench runs its corners one after another, the benches side by side.
 crossings: netlists layout

@@ -1,4 +1,4 @@
-"""Pictures of the drawn leaves for the documents"""
+"""Pictures of the drawn leaves and the routed search logic for the documents"""
 
 import os
 from pathlib import Path
@@ -6,13 +6,14 @@ from pathlib import Path
 import pya
 
 ROOT = Path(__file__).resolve().parent.parent
-WIDTH = 900
+WIDTH = int(os.environ.get("PICTURE_WIDTH", "900"))
+ROUTED = {"search": ROOT / "build" / "flow" / "results" / "ihp-sg13g2" / "search" / "base" / "6_final.gds"}
 
 # klayout -zz -r layout/picture.py with LEAVES set
 for leaf in os.environ.get("LEAVES", "input_stage gain_stage buffer notch bias").split():
-    source = ROOT / "build" / "layout" / f"{leaf}.gds"
+    source = ROUTED.get(leaf, ROOT / "build" / "layout" / f"{leaf}.gds")
     if not source.exists():
-        raise SystemExit(f"picture: {source} is missing; draw the leaf first")
+        raise SystemExit(f"picture: {source} is missing; draw the leaf or run the flow first")
     view = pya.LayoutView()
     view.load_layout(str(source), True)
     view.max_hier()

@@ -55,7 +55,7 @@ Each leaf's own configuration judges one row on the whole LNA with that leaf ext
 | bias | wake-up | at most 200 ns | 21 ns | ss_cold | 179 ns | leaf extracted, others schematic |
 | buffer | Rollett K, lowest over codes | at least 1 | 4.66 | ff_cold | 3.66 | leaf extracted, others schematic |
 
-The notch-tracking search (its sensor, logic, flow and whole-LNA rows) is not built yet and stands on the pending list. The datasheet gives every corner's figure.
+The notch-tracking search logic is built: its bench around the model, its reset test and the stock flow's rows are in the Search logic table below. The level sensor and the whole-LNA search rows are not built yet and stand on the pending list. The datasheet gives every corner's figure.
 
 ## Blocks
 
@@ -66,12 +66,15 @@ The notch-tracking search (its sensor, logic, flow and whole-LNA rows) is not bu
 | notch | design/notch.sch | Cf bank and switches, cross-coupled pair, constant-gm loop, start-up, code-following tail |
 | bias | design/bias.sch | reference mirrors, power-down switches, one-shot precharge of the bypass nodes |
 | buffer | design/buffer.sch | source follower M4 with its sink and footer |
+| search logic | design/search.sv | the notch-tracking search in SystemVerilog: synchronisers, wake-up count, sequencer, best-code register, AUTO select, clock gate |
 | top level | design/baltrin.spice | leaves, coils, coupling and decoupling capacitors, bias resistors |
 | coil model | design/coil.spice | L with a series and a parallel resistor, Q of 10 at its design frequency |
 | wire loads | design/wire_loads.spice | estimated capacitance of the top-level wires between the leaves |
 | layouts | layout/LEAF.py, layout/draw.py | each leaf drawn with the kit's PCells, written to build/layout/LEAF.gds |
 | model | baltrin/model.py, baltrin/model_bench.py | gain, noise figure and notch against frequency, code and temperature, fitted from block benches |
 | benches | benches/ | plain ngspice decks, one per bench of signoff/baltrin.toml; the trim and model benches are Python commands |
+| logic bench | baltrin/logic_bench.py, benches/logic/ | the search logic's self-checking bench and reset test in Icarus, around the model's levels stored per corner |
+| flow | baltrin/flow.py, flow/ | the kit's stock OpenROAD flow on the search logic, and its reports |
 
 ## Documents
 
@@ -100,7 +103,7 @@ The leaves' sizes and pictures are in the datasheet.
 
 ## Set-up
 
-You need the IHP SG13G2 kit under PDK_ROOT, xschem, KLayout, Magic, Netgen, ngspice with OSDI support, and `signoff`, the project's sign-off tool. Python packages are in requirements.txt.
+You need the IHP SG13G2 kit under PDK_ROOT, xschem, KLayout, Magic, Netgen, ngspice with OSDI support, Icarus Verilog, the OpenROAD flow scripts under FLOW_HOME with Yosys and OpenROAD, and `signoff`, the project's sign-off tool. Python packages are in requirements.txt.
 
 | Command | What it does |
 |---|---|
@@ -109,6 +112,9 @@ You need the IHP SG13G2 kit under PDK_ROOT, xschem, KLayout, Magic, Netgen, ngsp
 | `make crossings` | runs each leaf's shortest bench at the crossings outside CI and writes doc/crossings.md |
 | `make datasheet` | runs the benches behind the datasheet's curves at the five corners, writes Touchstone files into build/touchstone/ and redraws doc/datasheet_*.png |
 | `make pictures` | writes the layout pictures in doc/ |
+| `make logic` | runs the search logic's bench and reset test in Icarus |
+| `make flow` | runs the kit's stock OpenROAD flow on the search logic into build/flow/ and prints its figures |
+| `make model-parameters` | reruns the model bench at the five corners and stores the parameter sets that the logic bench reads |
 | `signoff sim signoff/baltrin.toml BENCH --corner C` | runs one bench at one corner while you work |
 
 The last line of `signoff run` decides. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make test` prints.
@@ -122,6 +128,7 @@ Each fault is a patch that signoff applies to a copy of the project; the check n
 | input_stage_last_strip | the last source strip of M1 left off the RFIN bus | LVS of input_stage |
 | coupling_capacitor_length | Cc entered at a tenth of its length | model_gain at every corner |
 | notch_tail_clamp_enable | the tail gate line's clamp driven by the enable instead of its inverse | tail_sparam |
+| search_clock_gate_enable | the search logic's clock gate enabled by the synchronised EN alone | logic_bench |
 
 ## CI
 

@@ -51,6 +51,74 @@ The notch lands anywhere from about 5.05 to 6.18 GHz depending on the code and t
 
 The trim benches keep code 4 at tt, code 1 at ss_cold and ss_hot, and code 6 at ff_cold and ff_hot, so codes 0 and 7 are left as margin. If the minimum falls on code 0 or code 7, the notch may lie more than half a step from 5.5 GHz and the rejection there can fall below the specified 20 dB. Keep that end code, because it is still the best the bank can do, and report the trim as at its limit so that the radio can treat the interference rejection as reduced. The notch moves by less than 10 MHz from -40 to 85 C at a given code (model, at the slow and fast corners), so one trim at power-up holds over temperature.
 
+## Notch-tracking search logic
+
+The search logic (design/search.sv) runs the trim procedure on chip. It steps the notch's code, reads a level sensor in the analog macro at each code, and keeps the code with the lowest 5.5 GHz level. It is a block of the kit's standard cells beside the analog macro, on the chip's digital supply VDDD, so that its switching stays off the LNA's VDD pin. The level sensor and the macro's sensor pins are not built in this release, so the radio still runs the trim procedure above through the TRIM pins. The logic has been simulated in Icarus around the model's levels and taken through the kit's stock OpenROAD flow.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | search clock, 100 to 200 MHz, CMOS on VDDD |
+| RSTN | input | asynchronous reset, active low, released on CLK inside |
+| EN | input | the LNA's enable, synchronised inside |
+| SEARCH | input | a rising edge starts a search while AUTO is high, once EN has been high for 40 cycles |
+| AUTO | input | high: the notch takes the searched code once a search has succeeded; low: the TRIM pins |
+| TRIM2..0 | input | the manual code, used until a search succeeds and whenever AUTO is low |
+| LOWER | input | the sensor's decision, high when the present level lies below the held one |
+| SENSE_EN, SAMPLE, STROBE, ATTEN | output | the sensor's power-up, hold capacitor switch, comparator strobe and present-level attenuation |
+| NOTCH2..0 | output | the code to the notch leaf's bank |
+| CODE2..0 | output | readback of the code that the notch is using |
+| DONE | output | high once a search has ended; low while one runs, after one was aborted, and from reset |
+| FOUND | output | high when the last search found the tone and applied its code |
+| LIMIT | output | high when the last search found the tone at code 0 or 7 |
+| VDDD | supply | 1.08 to 1.32 V |
+
+### Sequence
+
+The radio applies its calibration tone, -30 dBm at 5.5 GHz at RFIN, and then gives a SEARCH edge with AUTO high. The logic takes the edge only once the synchronised EN has been high for 40 cycles (200 ns at 200 MHz), so the LNA's wake-up and precharge window have ended; an earlier edge, or SEARCH held high across the count, starts nothing. The steps below are counted in CLK cycles from the cycle in which the edge is taken, which follows SEARCH's rise by up to three cycles.
+
+| Step | Cycles | At 200 MHz |
+|---|---|---|
+| SENSE_EN rises with code 0, the sensor powers up | 8 | 40 ns |
+| SAMPLE holds the level at code 0, then opens one cycle before the code moves | 3 | 15 ns |
+| Each of codes 1 to 7: dwell, STROBE, LOWER read | 5 | 25 ns |
+| A code that reads lower is sampled again as the best | 3 | 15 ns |
+| Codes 0 and 7 with ATTEN high: dwell, STROBE, LOWER read | 10 | 50 ns |
+| The result waits out the EN synchroniser, then DONE rises | 2 | 10 ns |
+
+A search takes 58 cycles plus 3 for each code that reads lower, 290 to 395 ns at 200 MHz. The dwell of 3 cycles (15 ns) before each STROBE covers the bank's settling after a code step (Trim procedure, step 2) and the sensor's. LOWER must be valid two cycles after STROBE rises, and held until the next STROBE.
+
+If either attenuated end reads higher than the held lowest level, the tone is present: the best code is applied, FOUND rises, and LIMIT rises if that code is 0 or 7. Otherwise there is no tone, the code in use before the search returns, and FOUND and LIMIT stay low. DONE rises in both cases, and SENSE_EN is low again.
+
+EN falling during a search aborts it within three cycles: the code in use before the search returns, SENSE_EN, SAMPLE, STROBE and ATTEN fall, DONE and FOUND stay low, and the clock gate closes. A later search starts afresh after a new wake-up count. RSTN low aborts a search the same way and also returns the logic to its power-up state, in which the TRIM pins give the code until a search succeeds. The searched code survives EN low, so the LNA can be duty-cycled without a new search.
+
+### What the radio reads
+
+| DONE | FOUND | LIMIT | Meaning |
+|---|---|---|---|
+| low | low | low | a search is running, was aborted, or none has run since reset |
+| high | high | low | the notch is on the lowest of the eight codes at 5.5 GHz |
+| high | high | high | the lowest level was at code 0 or 7, so the notch may lie more than half a step from 5.5 GHz and the rejection there can fall below 20 dB |
+| high | low | low | no tone was seen, and the previous code is kept |
+
+### Verification
+
+The logic bench (`signoff sim signoff/baltrin.toml logic --corner tt`, or `make logic`) runs the logic in Icarus against a sensor model: a hold capacitor that tracks while SAMPLE is high, a comparator that decides present plus offset against held on each STROBE, ATTEN's attenuation, and each control cut by EN. The levels at the eight codes are the model's 5.5 GHz S21 on the parameter sets that the model bench wrote at each corner (benches/logic/parameters/, written by `make model-parameters`). The bench predicts the kept code, FOUND and LIMIT from the same levels and checks the logic against them, checks that the kept level lies within 0.3 dB of the lowest whenever the offset is under 0.3 dB, and checks the sensor protocol on every cycle. Its cases are every corner's levels with offsets of -0.3 to +0.3 dB, ATTEN of 4 and 6 dB, an exact tie, lowest levels at codes 0 and 7, no tone with flat and rippled levels, EN falling at five points of a search and during the wake-up count, SEARCH edges before the count, AUTO low, reset during a search, and a second search after a first. A separate reset test counts the outputs that are unknown from reset on, with the clock stopped and running.
+
+### Flow
+
+The flow bench (`signoff sim signoff/baltrin.toml flow --corner tt`, or `make flow`) takes the logic through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 200 MHz clock and a 5% derate, then times the routed layout one corner at a time on its extracted parasitics, scaled by 1.11 at slow and 0.89 at fast. The platform's KLayout deck checks the final GDS without its density rules, which are judged on the whole chip after fill and which a block this small breaks alone. The standby power comes from a simulation of the routed netlist with EN low and CLK at 200 MHz, read into OpenROAD at the typical Liberty (1.2 V, 25 C). The figures below are from a `signoff sim` run of the flow bench on the tree of this release.
+
+| Figure | Value |
+|---|---|
+| Cells without fill, flip-flops, clock gates | 330, 37, 1 (sg13g2_lgcp_1) |
+| Die, core | 140 x 140 um, 100 x 100 um |
+| Routing, DRC and antenna violations | 0 |
+| Worst slack at slow, setup and hold | 0.946 ns, 0.221 ns |
+| Worst slack at fast, setup and hold | 1.847 ns, 0.065 ns |
+| Standby power on VDDD, EN low, CLK running | 132 uW |
+
+Behind the clock gate nothing switches while EN is low. The standby power is the clock network ahead of the gate, its buffers, wires and the gate (85 uW in the power report's clock group), and the four flip-flops of the RSTN and EN synchronisers that run on the free clock (47 uW), so stop CLK while the LNA is powered down if VDDD's budget needs it. None of it reaches the LNA's VDD pin. The longest setup path runs from LOWER, whose input delay is 2.5 ns. A picture of the routed block is in doc/layout_search.png.
+
 ## Results
 
 All figures are from transistors with the five leaves extracted from their layouts (capacitance only), the coils lumped and the top-level wires estimated, unless the table says model. Each comes from one CI run of commit aac5e1d (`.ci/run`, `make test`), the model row from its model bench. The margin is the worst corner's distance from the limit. Mismatch rows give the worst of 10 fixed-seed samples at the corner that the row names.
