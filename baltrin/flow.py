@@ -25,6 +25,7 @@ LIBERTY = {
 }
 # Max RC at the slow corner and min RC at the fast one, 11% from the flow's nominal rules as in sign-off's timing help
 RC_SCALE = {"slow": 1.11, "fast": 0.89}
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "MAKEFILES")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -148,7 +149,11 @@ def environment():
         shutil.rmtree(WORK)
     home = WORK / "home"
     home.mkdir(parents=True)
-    return {**os.environ, "HOME": str(home), "XDG_RUNTIME_DIR": str(home)}
+
+    # The flow's stages must run one after another, so a parallel make that calls this script (make test) must
+    # not hand its job flags to the flow's make: with them, a stage started before the file it reads was written.
+    inherited = {name: value for name, value in os.environ.items() if name not in MAKE_VARIABLES}
+    return {**inherited, "HOME": str(home), "XDG_RUNTIME_DIR": str(home)}
 
 
 def run(command, log, env, show=None):

@@ -165,3 +165,7 @@ The model first took k from the coil's and the bank's loss at the bank's own res
 ## Search ended after EN fell
 
 The first sequencer applied its result on the clock edge that read the last presence decision. EN falling within the two cycles before that edge was still high at the synchroniser's output, so the search ended with DONE and FOUND high on a decision that the sensor, cut by EN inside the macro, had read as low. The logic bench caught it with EN falling 1 ns after the last STROBE. The result now waits two cycles, the synchroniser's depth, so an EN fall before the last decision reaches the sequencer first and aborts the search.
+
+## Flow under a parallel make
+
+The flow bench passed when `signoff sim` ran it alone, and failed in CI's first run: the stock flow's make stopped with "No rule to make target 2_1_floorplan.sdc" before floorplanning. `make test` runs signoff under a parallel make, and the flow's make inherited its job flags through MAKEFLAGS and started stages before the files that they read existed. The same failure came back under `make -j2 typical-flow`. The flow script now removes make's variables from the environment it gives the flow, and the bench then passed under `make -j2` as well.
