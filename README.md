@@ -55,7 +55,17 @@ Each leaf's own configuration judges one row on the whole LNA with that leaf ext
 | bias | wake-up | at most 200 ns | 21 ns | ss_cold | 179 ns | leaf extracted, others schematic |
 | buffer | Rollett K, lowest over codes | at least 1 | 4.66 | ff_cold | 3.66 | leaf extracted, others schematic |
 
-The notch-tracking search logic is built: its bench around the model, its reset test and the stock flow's rows are in the Search logic table below. The level sensor and the whole-LNA search rows are not built yet and stand on the pending list. The datasheet gives every corner's figure.
+The notch-tracking search logic is built. Its rows come from the CI run of commit e4da304, which read every row above unchanged and ended SIGNOFF OPEN for signoff/baltrin.toml with only the four whole-LNA search rows open as not built:
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| Failed checks of the logic bench around the model | 0 | 0 | RTL in Icarus, the model's levels at every corner |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus |
+| Routing, DRC and antenna violations | 0 | 0 | stock flow, routed layout |
+| Worst setup and hold slack, slow corner | at least 0 ns | 0.221 ns | routed layout, extracted |
+| Worst setup and hold slack, fast corner | at least 0 ns | 0.065 ns | routed layout, extracted |
+
+The level sensor and the whole-LNA search rows stand on the pending list. The datasheet gives every corner's figure.
 
 ## Blocks
 
@@ -134,31 +144,34 @@ Each fault is a patch that signoff applies to a copy of the project; the check n
 
 CI runs `.ci/run`, which installs the Python packages and runs `make test`.
 
-The last CI run, on a fresh clone of commit aac5e1d with an empty HOME, took 13 min 9 s on a machine with 8 cores and nothing else running, 13 min 7 s of it in `make test`, and ended with exit 0 as the Results say. Its runs took 94 CPU minutes in all. signoff started the whole LNA's runs in the order of the rows in the specification's limits, whatever the order of the benches in signoff/baltrin.toml, so wakeup, the longest, started about 4 minutes into the spec check and ran into its last minute.
+The last CI run, on a fresh clone of commit e4da304 with an empty HOME, took 16 min 41 s on a machine with 8 cores and nothing else running, 16 min 38 s of it in `make test`, and ended with exit 0. Its runs took 114 CPU minutes in all. signoff starts the whole LNA's runs in the order of the rows in the specification's limits, whatever the order of the benches in signoff/baltrin.toml, so wakeup, the longest, starts about 4 minutes into the spec check and runs into its last minute.
 
-CPU minutes of each bench per corner in that run, from its run folders (`python3 -m baltrin.bench_times`, which `.ci/run` calls at its end), with the 8 cores shared among every configuration's runs; a count in brackets is the runs of a mismatch row:
+CPU minutes of each bench per corner in that run, from its run folders (`python3 -m baltrin.bench_times`, which `.ci/run` calls at its end), with the 8 cores shared among every configuration's runs; a count in brackets is the runs of a mismatch row. The logic and flow benches run once, and are listed under tt:
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Total |
 |---|---|---|---|---|---|---|
-| wakeup | 7.3 | 7.1 | 6.8 | 6.9 | 6.8 | 34.9 |
-| function | 2.3 | 2.3 | 2.3 | 2.2 | 2.3 | 11.5 |
-| trim | 2.5 (11) | 0.2 | 2.8 (11) | 0.2 | 0.2 | 6.0 |
-| startup | 1.1 | 1.2 | 1.0 | 1.3 | 1.2 | 5.8 |
-| kick | 1.0 | 0.9 | 0.8 | 1.0 | 1.0 | 4.7 |
-| loop | 0.8 | 0.9 | 0.7 | 0.8 | 0.7 | 3.9 |
-| model | 0.6 | 0.7 | 0.7 | 0.6 | 0.6 | 3.1 |
-| stability | 0.2 | 0.2 | 0.2 | 2.1 (11) | 0.2 | 2.8 |
-| sparam | 0.3 | 0.3 | 0.3 | 0.3 | 0.2 | 1.2 |
-| iip3 | 1.1 | | | | | 1.1 |
-| noise | 0.3 | 0.2 | 0.2 | 0.2 | 0.1 | 1.0 |
-| power | 0.2 | | | | | 0.2 |
+| wakeup | 7.6 | 7.4 | 7.7 | 7.3 | 7.4 | 37.4 |
+| function | 3.4 | 3.2 | 3.1 | 3.3 | 3.3 | 16.3 |
+| trim | 3.3 (11) | 0.3 | 3.4 (11) | 0.3 | 0.3 | 7.6 |
+| startup | 1.5 | 1.2 | 1.1 | 1.5 | 1.1 | 6.3 |
+| kick | 1.0 | 1.0 | 1.0 | 1.3 | 1.1 | 5.4 |
+| loop | 0.8 | 0.8 | 0.9 | 1.0 | 0.9 | 4.3 |
+| stability | 0.2 | 0.2 | 0.2 | 2.6 (11) | 0.3 | 3.6 |
+| model | 0.5 | 0.6 | 0.6 | 0.5 | 0.5 | 2.8 |
+| flow | 2.3 | | | | | 2.3 |
+| sparam | 0.3 | 0.3 | 0.3 | 0.3 | 0.2 | 1.5 |
+| noise | 0.3 | 0.3 | 0.3 | 0.2 | 0.2 | 1.3 |
+| iip3 | 1.0 | | | | | 1.0 |
+| power | 0.3 | | | | | 0.3 |
 | powerdown | | | | | 0.1 | 0.1 |
-| model, fault coupling_capacitor_length | 0.6 | 0.7 | 0.6 | 0.5 | 0.4 | 2.7 |
-| sparam, fault notch_tail_clamp_enable | 0.2 | 0.2 | 0.3 | 0.3 | 0.2 | 1.2 |
-| wakeup, bias leaf | 2.4 | 2.3 | 2.3 | 2.2 | 2.1 | 11.2 |
-| trim, notch leaf | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.8 |
-| stability, buffer leaf | 0.1 | 0.2 | 0.1 | 0.1 | 0.1 | 0.7 |
-| sparam, gain_stage leaf | 0.1 | 0.2 | 0.1 | 0.1 | 0.1 | 0.7 |
-| sparam, input_stage leaf | 0.1 | 0.2 | 0.1 | 0.1 | 0.1 | 0.7 |
+| logic | under 0.05 | | | | | under 0.05 |
+| model, fault coupling_capacitor_length | 0.6 | 0.8 | 0.5 | 0.4 | 0.4 | 2.8 |
+| sparam, fault notch_tail_clamp_enable | 0.3 | 0.3 | 0.3 | 0.2 | 0.2 | 1.2 |
+| logic, fault search_clock_gate_enable | under 0.05 | | | | | under 0.05 |
+| wakeup, bias leaf | 3.1 | 3.5 | 3.3 | 2.9 | 3.4 | 16.3 |
+| trim, notch leaf | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 1.0 |
+| stability, buffer leaf | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 1.0 |
+| sparam, gain_stage leaf | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 1.0 |
+| sparam, input_stage leaf | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.8 |
 
 The wakeup bench, two transients of 225 ns at 10 ps steps a corner, takes over a third of the CPU time. Its step is the largest at which the kick bench's known-answer trap still passes, and its window is 5 ns before the edge, the 200 ns that the wake-up row allows and 20 ns for the final gain.

@@ -106,7 +106,7 @@ The logic bench (`signoff sim signoff/baltrin.toml logic --corner tt`, or `make 
 
 ### Flow
 
-The flow bench (`signoff sim signoff/baltrin.toml flow --corner tt`, or `make flow`) takes the logic through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 200 MHz clock and a 5% derate, then times the routed layout one corner at a time on its extracted parasitics, scaled by 1.11 at slow and 0.89 at fast. The platform's KLayout deck checks the final GDS without its density rules, which are judged on the whole chip after fill and which a block this small breaks alone. The standby power comes from a simulation of the routed netlist with EN low and CLK at 200 MHz, read into OpenROAD at the typical Liberty (1.2 V, 25 C). The figures below are from a `signoff sim` run of the flow bench on the tree of this release.
+The flow bench (`signoff sim signoff/baltrin.toml flow --corner tt`, or `make flow`) takes the logic through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 200 MHz clock and a 5% derate, then times the routed layout one corner at a time on its extracted parasitics, scaled by 1.11 at slow and 0.89 at fast. The platform's KLayout deck checks the final GDS without its density rules, which are judged on the whole chip after fill and which a block this small breaks alone. The standby power comes from a simulation of the routed netlist with EN low and CLK at 200 MHz, read into OpenROAD at the typical Liberty (1.2 V, 25 C). The figures below are from the flow bench in the CI run of commit e4da304, where the logic bench also gave no failed check and no unknown output after reset.
 
 | Figure | Value |
 |---|---|
