@@ -15,6 +15,7 @@ from baltrin import measure
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 SOURCE_OHMS = 50.0
+TRIM_HZ = 5.5e9
 
 TOP_LEVEL = Path(__file__).resolve().parents[1] / "design" / "baltrin.spice"
 COIL_INSTANCES = {"ls": "Xls", "ld1": "Xld1", "ld2": "Xld2", "lf": "Xlf"}
@@ -407,10 +408,14 @@ def gain_error_db(model_db, transistors_db):
     return abs(model_db - transistors_db)
 
 
+def trim_levels(parameters, temperature):
+    """|S21| at 5.5 GHz at each code, the levels that the trim procedure compares."""
+    return [abs(lna([TRIM_HZ], parameters, code, temperature).s[0, 1, 0]) for code in CODES]
+
+
 def trim_code(parameters, temperature):
     """The trim procedure on the model: the code with the lowest response at 5.5 GHz."""
-    levels = [abs(lna([5.5e9], parameters, code, temperature).s[0, 1, 0]) for code in CODES]
-    return measure.trim_code(levels)
+    return measure.trim_code(trim_levels(parameters, temperature))
 
 
 # Parameters

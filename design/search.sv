@@ -236,6 +236,7 @@ module search #(
     end
 
   // code select
+  // Every state from POWER_UP on belongs to a search, so a new state must keep that order in state_t.
   always_comb begin
     if (state >= POWER_UP) NOTCH = trial;
     else if (AUTO && valid) NOTCH = kept;

@@ -40,15 +40,28 @@ def test_antenna_violations_are_the_nets_of_the_last_check():
         flow.antenna_violations(case("route_unfinished.log"))
 
 
+def report_database(rules):
+    """A KLayout report database with one item for each rule named, in the deck's layout."""
+    print(f"report database with {len(rules)} items")
+    categories = "".join(f"  <category><name>{rule}</name></category>\n" for rule in sorted(set(rules)))
+    items = "".join(f"  <item><category>'{rule}'</category><cell>search</cell><multiplicity>1</multiplicity>"
+                    "<values><value>polygon: (30,30;30,30.2;30.2,30.2;30.2,30)</value></values></item>\n"
+                    for rule in rules)
+    return ('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n <description>design rules: nokit'
+            '</description>\n <top-cell>search</top-cell>\n <categories>\n' + categories + ' </categories>\n'
+            ' <cells><cell><name>search</name></cell></cells>\n <items>\n' + items + ' </items>\n</report-database>\n')
+
+
 def test_drc_counts_every_item_of_the_database():
-    assert flow.drc_violations(case("drc.lyrdb")) == 3
-    assert flow.drc_violations(case("drc_clean.lyrdb")) == 0
+    assert flow.drc_violations(report_database(["M1.b", "M1.b", "V1.a"])) == 3
+    assert flow.drc_violations(report_database([])) == 0
     assert flow.drc_log_violations(case("drc.log")) == 3
 
 
 def test_a_cut_or_foreign_drc_report_fails():
+    whole = report_database(["M1.b", "M1.b", "V1.a"])
     with pytest.raises(FlowError):
-        flow.drc_violations(case("drc_cut.lyrdb"))
+        flow.drc_violations(whole[:whole.index("<item>", whole.index("<item>") + 1) + 40])
     with pytest.raises(FlowError):
         flow.drc_violations("<report-database><description/></report-database>")
     with pytest.raises(FlowError):

@@ -126,6 +126,19 @@ module search_tb;
     cycles(50);
   endtask
 
+  task automatic enable_again(input int low_cycles, input int high_cycles);
+    EN = 1'b0;
+    cycles(low_cycles);
+    EN = 1'b1;
+    cycles(high_cycles);
+  endtask
+
+  task automatic reset_pulse();
+    RSTN = 1'b0;
+    cycles(2);
+    RSTN = 1'b1;
+  endtask
+
   task automatic check_idle(input logic [2:0] code, input string when);
     if (SENSE_EN || SAMPLE || STROBE || ATTEN)
       fail($sformatf("%s: sensor controls %b%b%b%b, not all low", when, SENSE_EN, SAMPLE, STROBE, ATTEN));
@@ -308,9 +321,7 @@ module search_tb;
       use_levels(corners[index]);
       foreach (offset_db_list[k]) begin
         offset_db = offset_db_list[k];
-        RSTN = 1'b0;
-        cycles(2);
-        RSTN = 1'b1;
+        reset_pulse();
         TRIM = 3'(highest_code());
         cycles(3);
         power_up();
@@ -324,9 +335,7 @@ module search_tb;
     foreach (atten_list[k]) begin
       atten_db = atten_list[k];
       TRIM = 3'(highest_code());
-      RSTN = 1'b0;
-      cycles(2);
-      RSTN = 1'b1;
+      reset_pulse();
       power_up();
       whole_search($sformatf("tt, ATTEN %.0f dB", atten_db), 1'b1);
     end
@@ -362,9 +371,7 @@ module search_tb;
       for (int code = 0; code < 8; code++) level[code] = -40.0 + 0.05 * ((code * 3) % 5);
       whole_search($sformatf("no tone with 0.2 dB of ripple, offset %+.2f dB", offset_db), 1'b0);
     end
-    RSTN = 1'b0;
-    cycles(2);
-    RSTN = 1'b1;
+    reset_pulse();
     TRIM = 3'd3;
     power_up();
     for (int code = 0; code < 8; code++) level[code] = -40.0;
@@ -380,14 +387,8 @@ module search_tb;
 
     // EN falling during the wake-up count and at points of a search
     case_name = "EN falling during the wake-up count";
-    EN = 1'b0;
-    cycles(10);
-    EN = 1'b1;
-    cycles(20);
-    EN = 1'b0;
-    cycles(10);
-    EN = 1'b1;
-    cycles(30);
+    enable_again(10, 20);
+    enable_again(10, 30);
     previous = NOTCH;
     pulse_search();
     cycles(20);
@@ -398,19 +399,13 @@ module search_tb;
     // SEARCH before the wake-up count, and held high across its end
     case_name = "SEARCH before the wake-up count";
     use_levels("tt");
-    EN = 1'b0;
-    cycles(10);
-    EN = 1'b1;
-    cycles(20);
+    enable_again(10, 20);
     previous = NOTCH;
     pulse_search();
     cycles(100);
     check_idle(previous, "after an early SEARCH edge");
     if (DONE !== 1'b1) fail("DONE fell after an early SEARCH edge");
-    EN = 1'b0;
-    cycles(10);
-    EN = 1'b1;
-    cycles(20);
+    enable_again(10, 20);
     SEARCH = 1'b1;
     cycles(100);
     SEARCH = 1'b0;
@@ -437,9 +432,7 @@ module search_tb;
 
     // reset during a search
     case_name = "reset during a search";
-    RSTN = 1'b0;
-    cycles(2);
-    RSTN = 1'b1;
+    reset_pulse();
     TRIM = 3'd2;
     power_up();
     use_levels("tt");
