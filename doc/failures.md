@@ -169,3 +169,7 @@ The first sequencer applied its result on the clock edge that read the last pres
 ## Flow under a parallel make
 
 The flow bench passed when `signoff sim` ran it alone, and failed in CI's first run: the stock flow's make stopped with "No rule to make target 2_1_floorplan.sdc" before floorplanning. `make test` runs signoff under a parallel make, and the flow's make inherited its job flags through MAKEFLAGS and started stages before the files that they read existed. The same failure came back under `make -j2 typical-flow`. The flow script now removes make's variables from the environment it gives the flow, and the bench then passed under `make -j2` as well.
+
+## Reset test reading every output unknown
+
+The first reset test counted all 13 outputs unknown in reset. The bench drove RSTN low from time zero, so the asynchronous reset never saw a falling edge and the registers stayed X. RSTN now starts undriven and falls at 0.5 ns, as at power-up. Icarus 13 also returned true from $isunknown on a bit-select of an automatic variable whose bits were all 0 or 1, so the test compares each bit with 0 and 1 instead. A copy of the logic without DONE's reset then read one unknown output, and the logic as built none.
