@@ -111,6 +111,46 @@ def notch(band_frequency, band_magnitude, notch_frequency, notch_magnitude):
     return float(centre), float(peak_db - minimum_db)
 
 
+def shunt_capacitance(frequency, admittance):
+    """Capacitance (F) of a shunt admittance, from its imaginary part at one frequency."""
+    frequency = np.real(np.atleast_1d(np.asarray(frequency, dtype=complex)))
+    admittance = np.atleast_1d(np.asarray(admittance, dtype=complex))
+    if frequency.shape != (1,) or admittance.shape != (1,):
+        raise MeasurementError("a capacitance is read at one frequency")
+    if not np.isfinite(frequency[0]) or frequency[0] <= 0 or not np.isfinite(admittance[0]):
+        raise MeasurementError("an admittance needs a positive frequency and a finite value")
+    return float(np.imag(admittance[0]) / (2 * np.pi * frequency[0]))
+
+
+def bank_weight_error(added):
+    """Worst departure of each bit's added capacitance from twice the bit below it, as a fraction of 2.
+
+    added holds what bits 0, 1 and 2 each add alone, in that order.
+    """
+    added = np.asarray(added, dtype=float)
+    if added.shape != (3,) or not np.all(np.isfinite(added)):
+        raise MeasurementError("a bank weight needs the capacitance that each of three bits adds")
+    if np.any(added <= 0):
+        raise MeasurementError(f"a bit adds no capacitance: {added}")
+    ratios = added[1:] / added[:-1]
+    return ratios, float(np.max(np.abs(ratios / 2 - 1)))
+
+
+def step_spread(centres):
+    """Smallest and largest notch step between adjacent codes, each over the mean step.
+
+    centres holds the notch centre at codes 0 to 7, which falls as the code rises.
+    """
+    centres = np.asarray(centres, dtype=float)
+    if centres.shape != (8,) or not np.all(np.isfinite(centres)):
+        raise MeasurementError("a step spread needs the notch centre at eight codes")
+    mean = (centres[0] - centres[-1]) / 7
+    if mean <= 0:
+        raise MeasurementError("the notch does not fall as the code rises")
+    steps = (centres[:-1] - centres[1:]) / mean
+    return float(steps.min()), float(steps.max())
+
+
 def band_extreme_db(frequency, values, low, high, pick):
     """Lowest (pick='min') or highest (pick='max') of 20 log10 |values| from low to high Hz."""
     frequency, values = _sorted_sweep(frequency, values)

@@ -44,6 +44,10 @@ BUDGET_DEVICES = 10
 # step into the loop's gate line of the loop bench
 LOOP_STEP = 2e-9
 
+# codes of the bank bench that turn each bit on alone, and the pair's states
+BANK_BITS = (1, 2, 4)
+BANK_STATES = (("on", 1), ("off", 0))
+
 
 def data(name):
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -143,6 +147,25 @@ def loop():
     yield "ripple_db", worst
 
 
+def bank():
+    worst = 0.0
+    for state, enable in BANK_STATES:
+        capacitance = {}
+        for code in (0,) + BANK_BITS:
+            columns = data(f"bank_e{enable}_c{code}.txt")
+            # The source drives T with 1 V, and its current flows out of T into the source.
+            admittance = -measure.column(columns, "i(vt)")
+            capacitance[code] = measure.shunt_capacitance(measure.column(columns, "frequency"), admittance)
+        added = [capacitance[code] - capacitance[0] for code in BANK_BITS]
+        for bit, value in enumerate(added):
+            yield f"added_ff_b{bit}_{state}", 1e15 * value
+        ratios, error = measure.bank_weight_error(added)
+        for bit, ratio in zip((1, 2), ratios):
+            yield f"ratio_b{bit}_{state}", ratio
+        worst = max(worst, error)
+    yield "weight_error", worst
+
+
 def noise_budget():
     devices, blocks = measure.noise_shares(measure.read_noise_totals(
         os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_totals.txt")))
@@ -154,7 +177,7 @@ def noise_budget():
 
 BENCHES = {"sparam": sparam, "noise": noise, "stability": stability, "wakeup": wakeup,
            "kick": kick, "dwell": dwell, "function": function, "iip3": iip3, "startup": startup, "loop": loop,
-           "noise_budget": noise_budget}
+           "noise_budget": noise_budget, "bank": bank}
 
 
 def main(arguments):

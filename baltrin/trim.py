@@ -148,6 +148,14 @@ def main():
     print(f"notch_center_ghz = {centre / 1e9:.4f}")
     print(f"notch_depth_db = {depth:.3f}")
 
+    # notch step between adjacent codes, over the mean step
+    centres = [measure.notch(sweep.band_frequency, sweep.band, sweep.notch_frequency, sweep.notch)[0]
+               for sweep in sweeps]
+    print(f"trim: notch centres {', '.join(f'{centre / 1e9:.3f}' for centre in centres)} GHz", file=sys.stderr)
+    smallest, largest = measure.step_spread(centres)
+    print(f"step_min = {smallest:.3f}")
+    print(f"step_max = {largest:.3f}")
+
     # tail current at the kept code
     print_tail(run(folder, "tail.sp", TAIL.format(preamble=preamble, root=ROOT, code=code)))
 

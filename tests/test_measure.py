@@ -422,6 +422,95 @@ def test_farthest_from_one_dead_loop_fails():
         measure.farthest_from_one([1.0, 0.0])
 
 
+# trim bank and code steps
+
+def write_bank(folder, added_on, added_off, base=40e-15, sign=1.0):
+    """Bank bench files: the source's current at 5.5 GHz for a shunt of base plus each bit's capacitance."""
+    omega = 2 * np.pi * 5.5e9
+    for enable, added in ((1, added_on), (0, added_off)):
+        for code, extra in zip((0, 1, 2, 4), (0.0,) + tuple(added)):
+            current = -sign * 1j * omega * (base + extra)
+            (folder / f"bank_e{enable}_c{code}.txt").write_text(
+                f" frequency i(vt) i(vt)\n 5.5e9 {current.real:.9e} {current.imag:.9e}\n")
+
+
+def test_bank_known_binary_weights(tmp_path, monkeypatch):
+    write_bank(tmp_path, (1.5e-15, 3.0e-15, 6.0e-15), (1.4e-15, 2.8e-15, 5.6e-15))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures = dict(post.bank())
+    assert figures["added_ff_b0_on"] == pytest.approx(1.5, abs=0.005)
+    assert figures["added_ff_b2_off"] == pytest.approx(5.6, abs=0.005)
+    assert figures["ratio_b2_on"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["weight_error"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("short_state", ["on", "off"])
+def test_bank_takes_the_worse_state(tmp_path, monkeypatch, short_state):
+    binary, short = (1.5e-15, 3.0e-15, 6.0e-15), (1.5e-15, 3.0e-15, 4.5e-15)
+    write_bank(tmp_path, *((short, binary) if short_state == "on" else (binary, short)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures = dict(post.bank())
+    assert figures[f"ratio_b2_{short_state}"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["weight_error"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_bank_with_the_current_sign_swapped_fails(tmp_path, monkeypatch):
+    write_bank(tmp_path, (1.5e-15, 3.0e-15, 6.0e-15), (1.5e-15, 3.0e-15, 6.0e-15), sign=-1.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        list(post.bank())
+
+
+def test_bank_with_a_file_missing_fails(tmp_path, monkeypatch):
+    write_bank(tmp_path, (1.5e-15, 3.0e-15, 6.0e-15), (1.5e-15, 3.0e-15, 6.0e-15))
+    (tmp_path / "bank_e0_c2.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        list(post.bank())
+
+
+@pytest.mark.parametrize("added", [(1.0, 2.0), (1.0, np.nan, 4.0), (0.0, 2.0, 4.0)])
+def test_bank_weight_refuses_bad_input(added):
+    with pytest.raises(MeasurementError):
+        measure.bank_weight_error(added)
+
+
+def test_shunt_capacitance_known_answer():
+    assert measure.shunt_capacitance([1e9], [2j * np.pi * 1e9 * 10e-15]) == pytest.approx(10e-15)
+    with pytest.raises(MeasurementError):
+        measure.shunt_capacitance([1e9, 2e9], [1j, 2j])
+
+
+def test_step_spread_of_even_steps():
+    assert measure.step_spread(np.linspace(5.8e9, 5.24e9, 8)) == pytest.approx((1.0, 1.0))
+
+
+@pytest.mark.parametrize("short", [0, 3, 6])
+def test_step_spread_finds_a_short_step_anywhere(short):
+    steps = np.full(7, 90e6)
+    steps[short] = 10e6
+    steps[6 - short if short != 3 else 0] = 170e6
+    centres = 5.8e9 - np.concatenate(([0.0], np.cumsum(steps)))
+    smallest, largest = measure.step_spread(centres)
+    mean = steps.sum() / 7
+    assert smallest == pytest.approx(10e6 / mean)
+    assert largest == pytest.approx(170e6 / mean)
+
+
+def test_step_spread_of_a_code_that_moves_back():
+    centres = np.linspace(5.8e9, 5.24e9, 8)
+    centres[4] = centres[3] + 20e6
+    smallest, _ = measure.step_spread(centres)
+    assert smallest < 0
+
+
+@pytest.mark.parametrize("centres", [np.linspace(5.24e9, 5.8e9, 8), np.linspace(5.8e9, 5.24e9, 7),
+                                     [5.8e9, 5.7e9, np.nan, 5.5e9, 5.4e9, 5.3e9, 5.2e9, 5.1e9]])
+def test_step_spread_refuses_bad_input(centres):
+    with pytest.raises(MeasurementError):
+        measure.step_spread(centres)
+
+
 # trim dwell
 
 def test_dwell_of_a_settling_tone(tmp_path, monkeypatch):
