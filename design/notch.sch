@@ -25,7 +25,6 @@ L 4 3140 1225 3140 2040 {dash=8}
 L 4 3140 2040 1600 2040 {dash=8}
 L 4 1600 2040 1600 1225 {dash=8}
 N 0 0 400 0 {lab=VDD}
-N 40 300 620 300 {lab=VSS}
 N 220 50 220 0 {lab=VDD}
 N 220 230 220 300 {lab=VSS}
 N 220 80 240 80 {lab=VDD}
@@ -57,19 +56,7 @@ N 220 140 340 140 {lab=NB2}
 N 400 140 480 140 {lab=B2}
 N 480 140 480 200 {lab=B2}
 N 480 200 580 200 {lab=B2}
-N 620 230 620 300 {lab=VSS}
-N 620 200 640 200 {lab=VSS}
-N 640 200 640 230 {lab=VSS}
-N 640 230 620 230 {lab=VSS}
-N 620 170 620 140 {lab=D2}
-N 620 140 1180 140 {lab=D2}
-N 880 80 880 40 {lab=T}
-N 980 80 980 40 {lab=T}
-N 1080 80 1080 40 {lab=T}
-N 1180 80 1180 40 {lab=T}
-N 880 40 1280 40 {lab=T}
 N 40 400 400 400 {lab=VDD}
-N 40 700 620 700 {lab=VSS}
 N 220 450 220 400 {lab=VDD}
 N 220 630 220 700 {lab=VSS}
 N 220 480 240 480 {lab=VDD}
@@ -101,15 +88,6 @@ N 220 540 340 540 {lab=NB1}
 N 400 540 480 540 {lab=B1}
 N 480 540 480 600 {lab=B1}
 N 480 600 580 600 {lab=B1}
-N 620 630 620 700 {lab=VSS}
-N 620 600 640 600 {lab=VSS}
-N 640 600 640 630 {lab=VSS}
-N 640 630 620 630 {lab=VSS}
-N 620 570 620 540 {lab=D1}
-N 620 540 980 540 {lab=D1}
-N 880 480 880 440 {lab=T}
-N 980 480 980 440 {lab=T}
-N 880 440 1280 440 {lab=T}
 N 40 800 400 800 {lab=VDD}
 N 0 1100 1280 1100 {lab=VSS}
 N 220 850 220 800 {lab=VDD}
@@ -143,14 +121,6 @@ N 220 940 340 940 {lab=NB0}
 N 400 940 480 940 {lab=B0}
 N 480 940 480 1000 {lab=B0}
 N 480 1000 580 1000 {lab=B0}
-N 620 1030 620 1100 {lab=VSS}
-N 620 1000 640 1000 {lab=VSS}
-N 640 1000 640 1030 {lab=VSS}
-N 640 1030 620 1030 {lab=VSS}
-N 620 970 620 940 {lab=D0}
-N 620 940 880 940 {lab=D0}
-N 880 880 880 840 {lab=T}
-N 880 840 1280 840 {lab=T}
 N 1280 40 1280 1000 {lab=T}
 N 1280 1060 1280 1100 {lab=VSS}
 N 1540 150 2200 150 {lab=VDD}
@@ -337,25 +307,128 @@ C {iopin.sym} 0 0 0 1 {name=p7 lab=VDD}
 C {iopin.sym} 0 1100 0 1 {name=p8 lab=VSS}
 T {Trim bank and switch drivers} -65 -190 0 0 0.4 0.4 {layer=4}
 T {TRIMx is inverted to NBx, the pull-up return, then to Bx, the switch gate. Minimum inverters, static load.
-The bank hangs from T to VSS. Each pull-up adds the same fixed capacitance to its bit, so the unit sizes are set for even steps in frequency, not binary areas.} -60 -150 0 0 0.2 0.2 {}
+The bank hangs from T to VSS as seven identical unit cells, one for bit 0, two for bit 1 and four for bit 2, so the bits weigh 1 : 2 : 4.} -60 -150 0 0 0.2 0.2 {}
+T {Unit cell, the same in every bit:
+MS: 6u in two 3 um fingers, Ron about 120 ohm;
+its off drain capacitance in series leaves the unit
+about 0.4 of its capacitance as its step
+R: 100 kohm in rhigh, returned to NBx, so it carries
+no DC in either state; longer is a distributed RC
+on D that costs notch depth
+C: 1.45 um square, 3.4 fF: each unit adds about
+1.5 fF at T, a notch step near 80 MHz} 780 850 0 0 0.2 0.2 {}
+T {CF: fixed 11.0 fF, set on the extracted leaf:
+code 4 at tt, 2 at ss, 6 at ff} 780 1110 0 0 0.2 0.2 {}
+N 40 300 1130 300 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MS2A l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 230 620 300 {lab=VSS}
+N 620 200 640 200 {lab=VSS}
+N 640 200 640 230 {lab=VSS}
+N 640 230 620 230 {lab=VSS}
+N 620 170 620 140 {lab=D2A}
+N 620 140 680 140 {lab=D2A}
+N 680 140 740 140 {lab=D2A}
+C {lab_wire.sym} 650 140 0 0 {name=l300 lab=D2A}
+C {sg13g2_pr/rhigh.sym} 680 170 0 0 {name=R2A w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 200 0 1 {name=l301 lab=NB2}
+C {sg13g2_pr/cap_cmim.sym} 740 110 0 0 {name=C2A model=cap_cmim w=1.45u l=1.45u m=1 spiceprefix=X}
+N 740 80 740 40 {lab=T}
+C {sg13g2_pr/sg13_lv_nmos.sym} 770 200 0 0 {name=MS2B l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 790 230 790 300 {lab=VSS}
+N 790 200 810 200 {lab=VSS}
+N 810 200 810 230 {lab=VSS}
+N 810 230 790 230 {lab=VSS}
+C {lab_pin.sym} 750 200 0 0 {name=l302 lab=B2}
+N 790 170 790 140 {lab=D2B}
+N 790 140 850 140 {lab=D2B}
+N 850 140 910 140 {lab=D2B}
+C {lab_wire.sym} 820 140 0 0 {name=l303 lab=D2B}
+C {sg13g2_pr/rhigh.sym} 850 170 0 0 {name=R2B w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 850 200 0 1 {name=l304 lab=NB2}
+C {sg13g2_pr/cap_cmim.sym} 910 110 0 0 {name=C2B model=cap_cmim w=1.45u l=1.45u m=1 spiceprefix=X}
+N 910 80 910 40 {lab=T}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 200 0 0 {name=MS2C l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 960 230 960 300 {lab=VSS}
+N 960 200 980 200 {lab=VSS}
+N 980 200 980 230 {lab=VSS}
+N 980 230 960 230 {lab=VSS}
+C {lab_pin.sym} 920 200 0 0 {name=l305 lab=B2}
+N 960 170 960 140 {lab=D2C}
+N 960 140 1020 140 {lab=D2C}
+N 1020 140 1080 140 {lab=D2C}
+C {lab_wire.sym} 990 140 0 0 {name=l306 lab=D2C}
+C {sg13g2_pr/rhigh.sym} 1020 170 0 0 {name=R2C w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 200 0 1 {name=l307 lab=NB2}
+C {sg13g2_pr/cap_cmim.sym} 1080 110 0 0 {name=C2C model=cap_cmim w=1.45u l=1.45u m=1 spiceprefix=X}
+N 1080 80 1080 40 {lab=T}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1110 200 0 0 {name=MS2D l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1130 230 1130 300 {lab=VSS}
+N 1130 200 1150 200 {lab=VSS}
+N 1150 200 1150 230 {lab=VSS}
+N 1150 230 1130 230 {lab=VSS}
+C {lab_pin.sym} 1090 200 0 0 {name=l308 lab=B2}
+N 1130 170 1130 140 {lab=D2D}
+N 1130 140 1190 140 {lab=D2D}
+N 1190 140 1250 140 {lab=D2D}
+C {lab_wire.sym} 1160 140 0 0 {name=l309 lab=D2D}
+C {sg13g2_pr/rhigh.sym} 1190 170 0 0 {name=R2D w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1190 200 0 1 {name=l310 lab=NB2}
+C {sg13g2_pr/cap_cmim.sym} 1250 110 0 0 {name=C2D model=cap_cmim w=1.45u l=1.45u m=1 spiceprefix=X}
+N 1250 80 1250 40 {lab=T}
+N 740 40 1280 40 {lab=T}
+N 40 700 790 700 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MS1A l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 630 620 700 {lab=VSS}
+N 620 600 640 600 {lab=VSS}
+N 640 600 640 630 {lab=VSS}
+N 640 630 620 630 {lab=VSS}
+N 620 570 620 540 {lab=D1A}
+N 620 540 680 540 {lab=D1A}
+N 680 540 740 540 {lab=D1A}
+C {lab_wire.sym} 650 540 0 0 {name=l311 lab=D1A}
+C {sg13g2_pr/rhigh.sym} 680 570 0 0 {name=R1A w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 600 0 1 {name=l312 lab=NB1}
+C {sg13g2_pr/cap_cmim.sym} 740 510 0 0 {name=C1A model=cap_cmim w=1.45u l=1.45u m=1 spiceprefix=X}
+N 740 480 740 440 {lab=T}
+C {sg13g2_pr/sg13_lv_nmos.sym} 770 600 0 0 {name=MS1B l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 790 630 790 700 {lab=VSS}
+N 790 600 810 600 {lab=VSS}
+N 810 600 810 630 {lab=VSS}
+N 810 630 790 630 {lab=VSS}
+C {lab_pin.sym} 750 600 0 0 {name=l313 lab=B1}
+N 790 570 790 540 {lab=D1B}
+N 790 540 850 540 {lab=D1B}
+N 850 540 910 540 {lab=D1B}
+C {lab_wire.sym} 820 540 0 0 {name=l314 lab=D1B}
+C {sg13g2_pr/rhigh.sym} 850 570 0 0 {name=R1B w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 850 600 0 1 {name=l315 lab=NB1}
+C {sg13g2_pr/cap_cmim.sym} 910 510 0 0 {name=C1B model=cap_cmim w=1.45u l=1.45u m=1 spiceprefix=X}
+N 910 480 910 440 {lab=T}
+N 740 440 1280 440 {lab=T}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MS0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 1030 620 1100 {lab=VSS}
+N 620 1000 640 1000 {lab=VSS}
+N 640 1000 640 1030 {lab=VSS}
+N 640 1030 620 1030 {lab=VSS}
+N 620 970 620 940 {lab=D0}
+N 620 940 680 940 {lab=D0}
+N 680 940 740 940 {lab=D0}
+C {lab_wire.sym} 650 940 0 0 {name=l316 lab=D0}
+C {sg13g2_pr/rhigh.sym} 680 970 0 0 {name=R0 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 1000 0 1 {name=l317 lab=NB0}
+C {sg13g2_pr/cap_cmim.sym} 740 910 0 0 {name=C0 model=cap_cmim w=1.45u l=1.45u m=1 spiceprefix=X}
+N 740 880 740 840 {lab=T}
+N 740 840 1280 840 {lab=T}
+C {sg13g2_pr/cap_cmim.sym} 1280 1030 0 0 {name=CF model=cap_cmim w=2.65u l=2.65u m=1 spiceprefix=X}
+C {lab_wire.sym} 530 200 0 0 {name=l3 lab=B2}
+C {lab_wire.sym} 530 600 0 0 {name=l9 lab=B1}
+C {lab_wire.sym} 530 1000 0 0 {name=l14 lab=B0}
 C {lab_pin.sym} 40 300 0 0 {name=l1 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 80 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 80 0 0 {name=MB2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 200 0 0 {name=MB2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 280 140 0 0 {name=l2 lab=NB2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MS2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 530 200 0 0 {name=l3 lab=B2}
-T {MS2: W 24u, Ron 30 ohm: the bank's loss
-halved for depth at the slow corners} 650 245 0 0 0.2 0.2 {}
-C {lab_wire.sym} 680 140 0 0 {name=l4 lab=D2}
-C {sg13g2_pr/rhigh.sym} 760 170 0 0 {name=R2 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 760 200 0 1 {name=l5 lab=NB2}
-C {sg13g2_pr/cap_cmim.sym} 880 110 0 0 {name=C2A model=cap_cmim w=1.35u l=1.35u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 980 110 0 0 {name=C2B model=cap_cmim w=1.35u l=1.35u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1080 110 0 0 {name=C2C model=cap_cmim w=1.35u l=1.35u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1180 110 0 0 {name=C2D model=cap_cmim w=1.35u l=1.35u m=1 spiceprefix=X}
-T {C2A to C2D: MSB, four units of 3.0 fF} 900 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 40 400 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 40 700 0 0 {name=l7 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 480 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -363,36 +436,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 480 0 0 {name=MB1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 600 0 0 {name=MB1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 280 540 0 0 {name=l8 lab=NB1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MS1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 530 600 0 0 {name=l9 lab=B1}
-T {MS1: W 12u, Ron 60 ohm} 650 645 0 0 0.2 0.2 {}
-C {lab_wire.sym} 680 540 0 0 {name=l10 lab=D1}
-C {sg13g2_pr/rhigh.sym} 760 570 0 0 {name=R1 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 760 600 0 1 {name=l11 lab=NB1}
-C {sg13g2_pr/cap_cmim.sym} 880 510 0 0 {name=C1A model=cap_cmim w=1.48u l=1.48u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 980 510 0 0 {name=C1B model=cap_cmim w=1.48u l=1.48u m=1 spiceprefix=X}
-T {C1A, C1B: bit 1, two units of 3.55 fF} 900 620 0 0 0.2 0.2 {}
 C {lab_pin.sym} 40 800 0 0 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 880 0 0 {name=MI0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MI0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 880 0 0 {name=MB0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 1000 0 0 {name=MB0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 280 940 0 0 {name=l13 lab=NB0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MS0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 530 1000 0 0 {name=l14 lab=B0}
-T {MS0: W 8u, Ron 90 ohm,
-weighs as the larger bits} 650 1045 0 0 0.2 0.2 {}
-C {lab_wire.sym} 680 940 0 0 {name=l15 lab=D0}
-C {sg13g2_pr/rhigh.sym} 760 970 0 0 {name=R0 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 760 1000 0 1 {name=l16 lab=NB0}
-C {sg13g2_pr/cap_cmim.sym} 880 910 0 0 {name=C0 model=cap_cmim w=1.66u l=1.66u m=1 spiceprefix=X}
-T {R0 to R2: 100 kohm in rhigh, a fifth of the rppd length;
-a long pull-up is a distributed RC on D that costs notch depth} 960 860 0 0 0.2 0.2 {}
-T {C0: LSB 4.4 fF; a step near 90 MHz spans
-the corners with two codes to spare} 960 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 1030 0 0 {name=CF model=cap_cmim w=2.9u l=2.9u m=1 spiceprefix=X}
-T {CF: fixed 12.8 fF, set on the extracted
-leaf: code 4 at tt, 2 at ss, 6 at ff} 960 1030 0 0 0.2 0.2 {}
 T {Power-down} 1475 50 0 0 0.4 0.4 {layer=4}
 C {lab_pin.sym} 1540 150 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1540 450 0 0 {name=l18 lab=VSS}

@@ -22,14 +22,12 @@ def sense_size():
 LOGIC_LENGTH = 0.13
 INVERTER_NMOS_WIDTH = 0.5
 INVERTER_PMOS_WIDTH = 1.0
-CF_SIDE = 2.9
+CF_SIDE = 2.65
 CF_ROOM = 6.0                       # CF is sized from the extracted leaf: room is kept for a side up to this
-C0_SIDE = 1.66
-C1_SIDE = 1.48
-C2_SIDE = 1.35
-SWITCH_FINGER_WIDTH = 2.0
-SWITCH_FINGERS = (4, 6, 12)         # MS0, MS1, MS2
-PULLUP_WIDTH = 0.5                  # R0-R2, rhigh
+UNIT_SIDE = 1.45                    # C0, C1A-C1B, C2A-C2D
+SWITCH_FINGER_WIDTH = 3.0           # MS0, MS1A-MS1B, MS2A-MS2D
+SWITCH_FINGERS = 2
+PULLUP_WIDTH = 0.5                  # R0, R1A-R1B, R2A-R2D, rhigh
 PULLUP_LENGTH = 36.8
 PAIR_WIDTH = 2.4                    # M5 and M6 each
 PAIR_LENGTH = 0.3
@@ -61,7 +59,6 @@ START_PULL_UP_LENGTH = 0.7
 # Drawing rules (um)
 RESISTOR_GAP = 0.5      # poly resistor body to another device's diffusion
 MIM_GAP = 1.9           # between MIM units on different bottom plates, which then stand 0.7 apart
-UNIT_GAP = 0.6          # between MIM units on one bottom plate
 
 
 class Mos:
@@ -704,11 +701,9 @@ def loop(drawing, x0, y0):
             "top": upper.far}
 
 
-# Trim bank: CF at the left end of the MIM row, then the units of each bit over its switch and pull-up;
-# the pair after the last unit, its T bar on the row's centre line
-BANK_GROUPS = (("D2", ("C2D", "C2C", "C2B", "C2A"), C2_SIDE, 2),
-               ("D1", ("C1B", "C1A"), C1_SIDE, 1),
-               ("D0", ("C0",), C0_SIDE, 0))
+# Trim bank: CF at the left end of the MIM row, then seven unit cells in a common-centroid order by bit, each a
+# MIM unit over its own switch and pull-up; the pair after the last unit, its T bar on the row's centre line
+UNIT_ORDER = (2, 1, 2, 0, 2, 1, 2)
 BANK_GATES = ["B2", "B1", "B0", "VSS"]      # under the switch row, from it down
 BANK_FEET = ["NB2", "NB1", "NB0"]           # under the pull-ups' feet, from them down
 MIM_MARGIN = 0.6        # Metal5 around MIM
@@ -717,6 +712,14 @@ TOP_VIA = 0.42          # TopVia1 side, space and TopMetal1 enclosure
 PAIR_BAR = 0.40         # the pair's gate bars sit further off to clear the other gates' ends
 RING_GAP = 0.8
 STRAP_DROP = 1.0        # from the row's centre line down to the drain straps
+
+
+def unit_nets():
+    """Bit and D net of each unit cell from left to right: D0, D1A-D1B and D2A-D2D, lettered in that order."""
+    seen = {}
+    for bit in UNIT_ORDER:
+        seen[bit] = seen.get(bit, 0) + 1
+        yield bit, f"D{bit}" + ("ABCD"[seen[bit] - 1] if UNIT_ORDER.count(bit) > 1 else "")
 
 
 def top_vias(drawing, x1, y1, x2, y2):
@@ -797,31 +800,25 @@ def bank(drawing, x0, centre):
     drawing.stack("Metal3", "Metal5", tab_x, gates.y["VSS"], "VSS", width=0.5, height=PAD)
     gates.reach(tab_x, "VSS")
 
-    # bit units, one bottom plate a bit
+    # unit cells, each MIM unit on a bottom plate of its own
     x = x0 + CF_ROOM + MIM_GAP
-    plates = {}
-    for net, names, side, bit in BANK_GROUPS:
-        first = x
-        for _ in names:
-            leaf.device("cmim", x, centre - side / 2, w=f"{side:g}u", l=f"{side:g}u")
-            x += side + UNIT_GAP
-        last = x - UNIT_GAP
-        plates[net] = (first - MIM_MARGIN, centre - side / 2 - MIM_MARGIN, last + MIM_MARGIN,
-                       centre + side / 2 + MIM_MARGIN)
-        drawing.shapes["Metal5"].append((plates[net], net))
-        x = last + MIM_GAP
+    units = []
+    for bit, net in unit_nets():
+        leaf.device("cmim", x, centre - UNIT_SIDE / 2, w=f"{UNIT_SIDE:g}u", l=f"{UNIT_SIDE:g}u")
+        plate = (x - MIM_MARGIN, centre - UNIT_SIDE / 2 - MIM_MARGIN, x + UNIT_SIDE + MIM_MARGIN,
+                 centre + UNIT_SIDE / 2 + MIM_MARGIN)
+        drawing.shapes["Metal5"].append((plate, net))
+        units.append((bit, net, x, plate))
+        x += UNIT_SIDE + MIM_GAP
 
-    # switch row under the plates: a tie at the left end, each switch with its pull-up on its right
-    tap_x = plates["D2"][0] + 0.2
+    # switch row under the units: a tie at the left end, each switch under its unit with its pull-up on its right
+    tap_x = units[0][2] - ROW_GAP - 0.3 - 1.0
     tap(drawing, "ptap1", tap_x, switch_y, SWITCH_FINGER_WIDTH, "VSS", gates)
-    cursor = tap_x + 1.0 + ROW_GAP + 0.3
     grounded = []
-    for net, names, side, bit in BANK_GROUPS:
-        plate = plates[net]
-        fingers = SWITCH_FINGERS[bit]
-        nets = ["VSS" if index % 2 == 0 else net for index in range(fingers + 1)]
-        switch = Mos(drawing, "nmos", max(cursor, plate[0] + 0.2), switch_y, SWITCH_FINGER_WIDTH * fingers,
-                     LOGIC_LENGTH, fingers, nets)
+    for bit, net, unit_x, plate in units:
+        nets = ["VSS" if index % 2 == 0 else net for index in range(SWITCH_FINGERS + 1)]
+        switch = Mos(drawing, "nmos", unit_x, switch_y, SWITCH_FINGER_WIDTH * SWITCH_FINGERS, LOGIC_LENGTH,
+                     SWITCH_FINGERS, nets)
         bar = switch.gate_bar(-1, f"B{bit}")
         drop_gate(switch, bar, gates, f"B{bit}")
         grounded += [strip for strip, strip_net in zip(switch.strips, nets) if strip_net == "VSS"]
@@ -832,7 +829,7 @@ def bank(drawing, x0, centre):
                 pullup_y + PULLUP_LENGTH + 0.41)
         foot = (resistor_x + 0.02, pullup_y - 0.41, resistor_x + 0.48, pullup_y - 0.15)
         drawing.shapes["Metal1"] += [(head, net), (foot, f"NB{bit}")]
-        # D: drain strips and the head on one Metal2 strap, up to the plate over the middle drain strip
+        # D: drain strip and the head on one Metal2 strap, up to the plate over the drain strip
         drains = [strip for strip, strip_net in zip(switch.strips, nets) if strip_net == net]
         for strip in drains:
             drawing.via("Metal1", "Metal2", strip - PAD / 2, strap_y - 0.18, strip + PAD / 2, strap_y + 0.18, net)
@@ -849,14 +846,15 @@ def bank(drawing, x0, centre):
     # VSS strips joined in Metal1 over the row, clear of the drain pads and the pull-ups' heads
     line = (tap_x + 0.08, switch_top + GATE_GAP, grounded[-1] + 0.08, switch_top + GATE_GAP + 0.28)
     drawing.rect("Metal1", *line, "VSS")
-    drawing.rect("Metal1", tap_x + 0.08, switch_top - 0.1, tap_x + 0.92, line[3], "VSS")
+    # the tie's own Metal1 stops further inside its ends as it grows, so the join reaches well down into it
+    drawing.rect("Metal1", tap_x + 0.08, switch_top - 0.4, tap_x + 0.92, line[3], "VSS")
     for strip in grounded:
         drawing.rect("Metal1", strip - 0.08, switch_top - 0.1, strip + 0.08, line[3], "VSS")
 
     # the pair right of the row, its T bar on the centre line, inside a ring of substrate ties whose implant
     # keeps the block layer's spacing to the last pull-up
     finger = PAIR_WIDTH / PAIR_FINGERS
-    ring_x = max(plates["D0"][2] + 0.3, pullups_right + 0.2 + 0.31 + 0.2)
+    ring_x = max(units[-1][3][2] + 0.3, pullups_right + 0.2 + 0.31 + 0.2)
     pair_x = ring_x + 1.0 + RING_GAP + (2 * 0.3 + PAIR_LENGTH + 0.08) + 0.4
     pair_y = centre - GATE_BAR / 2 - PAIR_BAR - finger
     mos, t_bar, a_bar, dummies, s_point = pair(drawing, pair_x, pair_y)
