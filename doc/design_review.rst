@@ -207,6 +207,11 @@ The R and S findings came from reading the plan before any circuit existed, the 
      - blocks powerdown_current
      - The logic sits on VDDD, and an sg13g2_lgcp_1 gates its clock once the synchronised EN is low and the sequencer is off. Only the four synchroniser flip-flops of RSTN and EN and the gate itself see the free clock.
      - The flow bench's standby power with EN low and CLK running; the logic bench checks that the gated clock stops with EN low. powerdown judges the analog macro alone.
+   * - B1
+     - The bits weighed 1 : 1.75 : 2.83, so codes 3 and 4 lay 12 MHz apart.
+     - costs margin
+     - Seven identical unit cells, one, two and four a bit.
+     - bank_weight on the extracted notch leaf, and trim_step_min and trim_step_max at every corner.
    * - B2
      - The kept code lies 0.09 dB below its neighbour at ss_cold and 0.05 dB in one ss_hot mismatch sample, so a row on the exact code fails a correct search on a tie.
      - false failure of the search rows

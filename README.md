@@ -106,7 +106,7 @@ Each leaf is drawn by its own module under layout/, run through layout/draw.py i
 | input_stage | 40 fingers of 4 um in one row, tie ring |
 | gain_stage | cascode M3 stacked on M2 strip for strip, tie ring |
 | buffer | M6, M5 and M4 stacked on one finger pitch, OUT between them |
-| notch | pair A S T S A with dummies, tail units in a common centroid, MN1 among MN2A to MN2D, interleaved PMOS mirror |
+| notch | bank unit cells in the common-centroid row 2 1 2 0 2 1 2, pair A S T S A with dummies, tail units in a common centroid, MN1 among MN2A to MN2D, interleaved PMOS mirror |
 | bias | interleaved mirror and precharge PMOS rows, each clamp beside its replica |
 
 The leaves' sizes and pictures are in the datasheet.

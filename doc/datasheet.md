@@ -45,11 +45,11 @@ The follower's and node B's RF currents return through the VDD pin, so with the 
 The notch lands anywhere from about 5.05 to 6.18 GHz depending on the code and the corner, and the trim brings it within half a code step of 5.5 GHz. Run it once after power-up, with the LNA enabled:
 
 1. Apply a 5.5 GHz tone of -40 to -30 dBm at RFIN. At -30 dBm the pair still works in its linear range, and the output near the notch stays above -30 dBm, which a simple detector can read.
-2. Set code 0, wait at least 10 ns, and read the output level at 5.5 GHz. After a code step the bank's pull-ups (100 kohm in rhigh) recharge the released switch nodes, and the 5.5 GHz level settles within 0.1 dB in 5 ns at tt and at ss_cold (extracted leaves, `signoff sim` dwell, code 3 to 4, the step that releases two bits).
+2. Set code 0, wait at least 10 ns, and read the output level at 5.5 GHz. After a code step the bank's pull-ups (100 kohm in rhigh) recharge the released switch nodes, and the 5.5 GHz level settles within 0.1 dB in 4 ns at tt and at ss_cold (extracted leaves, `signoff sim` dwell, code 3 to 4, the step that releases two bits).
 3. Repeat for codes 1 to 7.
 4. Keep the code with the lowest level. Its nearer neighbour lies only 0.09 dB above it at ss_cold, 0.25 dB at ss_hot, 0.34 dB at tt, 0.68 dB at ff_hot and 1.70 dB at ff_cold, and 0.05 to 0.50 dB in the mismatch samples at tt and ss_hot (5.5 GHz levels of the trim bench's sweeps in the CI run of the Results). Where a detector cannot tell the two apart, either code leaves the 5.5 GHz level within its resolution of the lowest.
 
-The trim benches keep code 4 at tt, code 1 at ss_cold and ss_hot, and code 6 at ff_cold and ff_hot, so codes 0 and 7 are left as margin. If the minimum falls on code 0 or code 7, the notch may lie more than half a step from 5.5 GHz and the rejection there can fall below the specified 20 dB. Keep that end code, because it is still the best the bank can do, and report the trim as at its limit so that the radio can treat the interference rejection as reduced. The notch moves by less than 10 MHz from -40 to 85 C at a given code (model, at the slow and fast corners), so one trim at power-up holds over temperature.
+The trim benches keep code 4 at tt, code 2 at ss_cold and ss_hot, and code 6 at ff_cold and ff_hot, so codes 0 and 7 are left as margin. If the minimum falls on code 0 or code 7, the notch may lie more than half a step from 5.5 GHz and the rejection there can fall below the specified 20 dB. Keep that end code, because it is still the best the bank can do, and report the trim as at its limit so that the radio can treat the interference rejection as reduced. The notch moves by less than 10 MHz from -40 to 85 C at a given code (model, at the slow and fast corners), so one trim at power-up holds over temperature.
 
 ## Notch-tracking search logic
 

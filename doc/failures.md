@@ -135,7 +135,7 @@ The first drawn notch gave 18 to 19 dB of depth at tt and ss, about 4 dB under t
 
 ## Trim range after extraction
 
-The extracted input stage, gain stage and notch lowered the notch by one to two codes, so the slow corners trimmed to code 0 and the fast ones to code 7. With the finer bank first tried (a step near 70 MHz), the range no longer spanned the corners. The bank units are now at 0.8 of their first area (a step near 90 MHz) and CF is 19.4 fF, set on the extracted leaf: the codes are 2 at ss, 4 at tt and 6 at ff.
+The extracted input stage, gain stage and notch lowered the notch by one to two codes, so the slow corners trimmed to code 0 and the fast ones to code 7. With the finer bank first tried (a step near 70 MHz), the range no longer spanned the corners. The bank units were then set to 0.8 of their first area (a step near 90 MHz) and CF to 19.4 fF on the extracted leaf, for codes 2 at ss, 4 at tt and 6 at ff. The bank was later rebuilt from unit cells (Trim bank not binary).
 
 ## Tail current through the sense resistor
 
@@ -173,3 +173,13 @@ The flow bench passed when `signoff sim` ran it alone, and failed in CI's first 
 ## Reset test reading every output unknown
 
 The first reset test counted all 13 outputs unknown in reset. The bench drove RSTN low from time zero, so the asynchronous reset never saw a falling edge and the registers stayed X. RSTN now starts undriven and falls at 0.5 ns, as at power-up. Icarus 13 also returned true from $isunknown on a bit-select of an automatic variable whose bits were all 0 or 1, so the test compares each bit with 0 and 1 instead. A copy of the logic without DONE's reset then read one unknown output, and the logic as built none.
+
+## Trim bank not binary
+
+On the extracted notch leaf the bank's bits added 1.86, 3.25 and 5.27 fF at T with the pair on, 1 : 1.75 : 2.83 against the 1 : 2 : 4 of a binary bank, so the notch moved 11 to 12 MHz from code 3 to code 4 at every corner and 64 to 124 MHz at the other steps. The larger bits' units had been shrunk from binary areas to allow for a pull-up capacitance that is the same in every bit. Each off switch's drain capacitance, in series with its units, grew with its bit as the units did, so every bit swung about 0.45 of its units' capacitance and the weights followed the shrunk areas. No bench measured what each bit adds, and the trim rows judge only the kept code, which still landed within 5.3 to 5.7 GHz.
+
+The bank bench of the notch leaf's configuration now measures each bit's added capacitance at T at 5.5 GHz with the pair on and off, and the trim bench the notch step between adjacent codes, each with a row of the project's own. Both failed on the old bank: 0.21 of weight error and a smallest step of 0.15 of the mean at tt.
+
+- Units and switches in exact 1 : 2 : 4 with one pull-up a bit read 2.29 and 2.24 for the two ratios on the schematic, because each pull-up's own capacitance, about 1.8 fF at D in the kit's rhigh model, stays the same in every bit. Not kept.
+- Kept: seven identical unit cells, each a 1.45 um MIM unit over its own 6 um switch and 100 kohm pull-up, one for bit 0, two for bit 1 and four for bit 2, in the common-centroid row 2 1 2 0 2 1 2. The bits weigh within 2% of 1 : 2 : 4 at every corner, pair on and off (`signoff sim signoff/notch.toml bank`). The bank's loss at T with every bit off rose from 13.9 to 15.8 uS at tt, since four more pull-ups hang on its switch nodes.
+- CF of 10.6 fF put 5.5 GHz between codes 6 and 7 at the fast corners, about a quarter code from code 7 taking over, with the noise figure at ff_hot at 5.19 dB. CF is 11.0 fF, which moves 5.5 GHz about a third of a code toward code 0 at every corner and gives 5.28 dB there (`signoff sim` trim and noise at the five corners).

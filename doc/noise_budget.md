@@ -8,23 +8,23 @@ The noise_budget bench runs the trim procedure, then ngspice's `.noise` from 4.7
 
 ## Band edge
 
-The kept design has Lf at 17 nH, Ld1 at 3.6 nH, Rb at 3.5 um and the notch leaf's bank switches at twice their first width, with every leaf extracted. The table gives each source's share of the output noise power in percent, from the noise_budget bench at each corner's trimmed code (`signoff sim signoff/baltrin.toml noise_budget --corner C --samples 0`). The leaf rows and the coil rows are from the kept design. The transistor rows add up the bench's entries for each device's fingers, with each extracted finger matched to its schematic device by the nets at its terminals; they were summed for attempt 6 (Rb 2.5 um and the first bank switches, see Band-edge candidates) and were not summed again.
+The kept design has Lf at 17 nH, Ld1 at 3.6 nH, Rb at 3.5 um and the notch leaf's bank in seven unit cells, with every leaf extracted. The table gives each source's share of the output noise power in percent, from the noise_budget bench at each corner's trimmed code (`signoff sim signoff/baltrin.toml noise_budget --corner C --samples 0`). The leaf rows and the coil rows are from the kept design. The transistor rows add up the bench's entries for each device's fingers, with each extracted finger matched to its schematic device by the nets at its terminals; they were summed for attempt 6 (Rb 2.5 um and the first bank switches, see Band-edge candidates) and were not summed again.
 
 | Source | Role | tt | ff_hot | ss_hot |
 |---|---|---|---|---|
-| notch leaf with Lf | pair, tail, bank, loop and trap coil | 45.6 | 49.4 | 36.7 |
-| input_stage leaf with Ls, Ld1 and Rd1 | common-gate device and its coils | 36.7 | 34.5 | 42.6 |
-| gain_stage leaf with Ld2 and Rb | cascode and its load | 16.9 | 15.4 | 20.7 |
-| buffer, bias and the rest | | 4.0 | 3.9 | 4.7 |
+| notch leaf with Lf | pair, tail, bank, loop and trap coil | 45.9 | 48.6 | 38.7 |
+| input_stage leaf with Ls, Ld1 and Rd1 | common-gate device and its coils | 36.4 | 35.3 | 40.5 |
+| gain_stage leaf with Ld2 and Rb | cascode and its load | 17.0 | 15.2 | 21.3 |
+| buffer, bias and the rest | | 4.0 | 4.0 | 4.7 |
 | M1 | common-gate device | 30.6 | 27.0 | 34.0 |
 | M6 | pair device with its drain at T | 12.3 | 14.7 | 10.8 |
 | MTB, MT0 to MT2 and MND | notch tail units and their reference | 12.2 | 13.8 | 8.3 |
 | M2 | cascode's input device | 11.9 | 11.8 | 14.2 |
-| Lf series and parallel loss | trap coil | 12.3 | 11.9 | 11.3 |
-| Ld1 series and parallel loss | input stage load | 6.9 | 6.3 | 7.8 |
+| Lf series and parallel loss | trap coil | 12.4 | 11.6 | 11.8 |
+| Ld1 series and parallel loss | input stage load | 6.8 | 6.5 | 7.3 |
 | M5 | pair device with its drain at A | 3.2 | 3.9 | 2.6 |
 
-What this means for you: the trap still brings the pair's, the tail's and Lf's noise into node A through its series reactance at 4.8 GHz. A longer Lf raises that reactance and, with R_q scaled so that k holds, lowers the pair's gm, so the notch leaf's share fell from about half to 37 to 49%. That share, referred to the input, does not depend on node A's impedance. The gain stage's share falls as node A's gain at 4.8 GHz rises, which is what tuning node A toward the upper band edge buys. The tail's noise at RF is set by its gm alone, because its gate-source capacitance bypasses any source degeneration at 4.8 GHz.
+What this means for you: the trap still brings the pair's, the tail's and Lf's noise into node A through its series reactance at 4.8 GHz. A longer Lf raises that reactance and, with R_q scaled so that k holds, lowers the pair's gm, so the notch leaf's share fell from about half to 39 to 49%. That share, referred to the input, does not depend on node A's impedance. The gain stage's share falls as node A's gain at 4.8 GHz rises, which is what tuning node A toward the upper band edge buys. The tail's noise at RF is set by its gm alone, because its gate-source capacitance bypasses any source degeneration at 4.8 GHz.
 
 ## Band-edge candidates
 
