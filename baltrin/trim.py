@@ -151,7 +151,7 @@ def main():
     # notch step between adjacent codes, over the mean step
     centres = [measure.notch(sweep.band_frequency, sweep.band, sweep.notch_frequency, sweep.notch)[0]
                for sweep in sweeps]
-    print(f"trim: notch centres {', '.join(f'{centre / 1e9:.3f}' for centre in centres)} GHz", file=sys.stderr)
+    print(f"trim: notch centres {', '.join(f'{value / 1e9:.3f}' for value in centres)} GHz", file=sys.stderr)
     smallest, largest = measure.step_spread(centres)
     print(f"step_min = {smallest:.3f}")
     print(f"step_max = {largest:.3f}")
