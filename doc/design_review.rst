@@ -100,7 +100,7 @@ The R and S findings came from reading the plan before any circuit existed, the 
    * - F2
      - The band-edge noise figure moves about 0.5 dB per trim code at ff_hot, because the trimmed notch lands up to half a step from 5.5 GHz.
      - costs margin
-     - Bank units at 0.6 of their area, for a step near 70 MHz.
+     - A binary bank whose code step, 65 to 98 MHz, keeps the trimmed notch within half a step of 5.5 GHz.
      - noise and trim at every corner.
    * - F3
      - The G2 precharge clamp loaded the gain stage's input while the window was open, so the gain rose by 0.7 dB at its end.

@@ -20,42 +20,45 @@ Baltrin is a 3.1 to 4.8 GHz low-noise amplifier for the receiver of a duty-cycle
 
 ## Results
 
-Every figure below comes from one CI run on a fresh clone of commit aac5e1d (`.ci/run`, which runs `make test`), with every leaf extracted from its layout (capacitance only), the coils lumped and the top-level wires estimated, except the rows marked model. Each figure is the worst over the five corners, or over 10 fixed-seed mismatch samples where the row says so. The run ended SIGNOFF OPEN for signoff/baltrin.toml, with only the notch-tracking search's rows open as not built, and SIGNOFF PASS for each leaf's configuration.
+Every figure below comes from one CI run on a fresh clone of commit 2d8a7bc (`.ci/run`, which runs `make test`), with every leaf extracted from its layout (capacitance only), the coils lumped and the top-level wires estimated, except the rows marked model. Each figure is the worst over the five corners, or over 10 fixed-seed mismatch samples where the row says so. The run ended SIGNOFF OPEN for signoff/baltrin.toml, with only the notch-tracking search's rows open as not built, and SIGNOFF PASS for each leaf's configuration.
 
 | Row | Limit | Worst figure | Where | Margin | Source |
 |---|---|---|---|---|---|
-| S21, lowest in band | at least 10 dB | 17.2 dB | ss_hot | 7.2 dB | extracted |
-| S11, highest in band | at most -7 dB | -11.4 dB | ff_cold | 4.4 dB | extracted |
-| Noise figure, highest in band | at most 5.5 dB | 5.36 dB | ff_hot | 0.14 dB | extracted |
-| Notch centre after trim | 5.3 to 5.7 GHz | 5.543 GHz | ss_cold | 157 MHz | extracted |
-| Notch centre after trim, mismatch | 5.3 to 5.7 GHz | 5.482 GHz | tt | 182 MHz | extracted |
-| Notch depth after trim | at least 20 dB | 23.2 dB | ss_hot | 3.2 dB | extracted |
-| Notch depth after trim, mismatch | at least 20 dB | 22.6 dB | ss_hot | 2.6 dB | extracted |
-| Signal-to-interferer improvement | at least 20 dB | 22.4 dB | ss_cold | 2.4 dB | extracted |
+| S21, lowest in band | at least 10 dB | 16.9 dB | ss_hot | 6.9 dB | extracted |
+| S11, highest in band | at most -7 dB | -11.5 dB | ff_cold | 4.5 dB | extracted |
+| Noise figure, highest in band | at most 5.5 dB | 5.28 dB | ff_hot | 0.22 dB | extracted |
+| Notch centre after trim | 5.3 to 5.7 GHz | 5.476 GHz | tt | 176 MHz | extracted |
+| Notch centre after trim, mismatch | 5.3 to 5.7 GHz | 5.469 GHz | tt | 169 MHz | extracted |
+| Notch depth after trim | at least 20 dB | 23.1 dB | ss_hot | 3.1 dB | extracted |
+| Notch depth after trim, mismatch | at least 20 dB | 22.8 dB | ss_hot | 2.8 dB | extracted |
+| Signal-to-interferer improvement | at least 20 dB | 22.5 dB | ss_hot | 2.5 dB | extracted |
 | Wake-up | at most 200 ns | 21 ns | ss_cold | 179 ns | extracted |
 | Gain change after wake-up (own row) | at most 0.3 dB | 0.26 dB | ss_cold | 0.04 dB | extracted |
 | Active power | at most 14 mW | 11.4 mW | tt | 2.6 mW | extracted |
 | Power-down current, codes 0 and 7 | at most 5 uA | 0.94 uA | ff_hot | 4.1 uA | extracted |
-| Rollett K, lowest over codes | at least 1 | 3.53 | ff_cold | 2.53 | extracted |
-| Rollett K, mismatch | at least 1 | 2.04 | ff_cold | 1.04 | extracted |
-| Kick residual | at most -40 dB | -133.2 dB | ss_cold | 93 dB | extracted |
+| Rollett K, lowest over codes | at least 1 | 3.55 | ff_cold | 2.55 | extracted |
+| Rollett K, mismatch | at least 1 | 1.45 | ff_cold | 0.45 | extracted |
+| Kick residual | at most -40 dB | -133.5 dB | ss_cold | 93 dB | extracted |
 | Start-up loop ratio | 0.9 to 1.1 | 1.000 | every corner | 0.10 | extracted |
 | Loop step ripple (own row) | at most -40 dB | -42.4 dB | ss_hot | 2.4 dB | extracted |
-| Gain at 4 GHz, model against transistors | at most 1 dB | 0.20 dB | ff_cold | 0.80 dB | model |
+| Notch step between adjacent codes over the mean step, smallest (own row) | at least 0.5 | 0.810 | ss_cold | 0.310 | extracted |
+| Notch step between adjacent codes over the mean step, largest (own row) | at most 1.5 | 1.191 | ss_hot | 0.309 | extracted |
+| Gain at 4 GHz, model against transistors | at most 1 dB | 0.19 dB | ff_cold | 0.81 dB | model |
 | IIP3 at 4 GHz (stretch) | at least -12 dBm | -25.4 dBm | tt | unmet by 13.4 dB | extracted |
-| Notch depth at every code (stretch) | at least 25 dB | 20.9 dB | ss_hot | unmet by 4.1 dB | model |
+| Notch depth at every code (stretch) | at least 25 dB | 21.1 dB | ss_hot | unmet by 3.9 dB | model |
 
-Each leaf's own configuration judges one row on the whole LNA with that leaf extracted and the other leaves from their schematics:
+Each leaf's own configuration judges one row on the whole LNA with that leaf extracted and the other leaves from their schematics. The notch's also judges its bank on the extracted leaf alone: the bank weight error is the worst departure of a bit's added capacitance at T from twice that of the bit below it, as a fraction of 2, with the pair on and off.
 
 | Leaf | Row | Limit | Worst figure | Where | Margin | Source |
 |---|---|---|---|---|---|---|
 | input_stage | S11, highest in band | at most -7 dB | -10.5 dB | ff_cold | 3.5 dB | leaf extracted, others schematic |
 | gain_stage | S21, lowest in band | at least 10 dB | 16.0 dB | ss_hot | 6.0 dB | leaf extracted, others schematic |
-| notch | notch depth after trim | at least 20 dB | 20.46 dB | ss_hot | 0.46 dB | leaf extracted, others schematic |
+| notch | notch depth after trim | at least 20 dB | 20.57 dB | ss_hot | 0.57 dB | leaf extracted, others schematic |
+| notch | bank weight error (own row) | at most 0.1 | 0.020 | ss_cold | 0.080 | leaf extracted, alone |
 | bias | wake-up | at most 200 ns | 21 ns | ss_cold | 179 ns | leaf extracted, others schematic |
-| buffer | Rollett K, lowest over codes | at least 1 | 4.66 | ff_cold | 3.66 | leaf extracted, others schematic |
+| buffer | Rollett K, lowest over codes | at least 1 | 4.69 | ff_cold | 3.69 | leaf extracted, others schematic |
 
-The notch-tracking search logic is built. Its rows come from the CI run of commit e4da304, which read every row above unchanged and ended SIGNOFF OPEN for signoff/baltrin.toml with only the four whole-LNA search rows open as not built:
+The notch-tracking search logic is built. Its rows come from the same run, whose logic bench read the model's levels stored from the present bank (`make model-parameters`):
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -144,34 +147,35 @@ Each fault is a patch that signoff applies to a copy of the project; the check n
 
 CI runs `.ci/run`, which installs the Python packages and runs `make test`.
 
-The last CI run, on a fresh clone of commit e4da304 with an empty HOME, took 16 min 41 s on a machine with 8 cores and nothing else running, 16 min 38 s of it in `make test`, and ended with exit 0. Its runs took 114 CPU minutes in all. signoff starts the whole LNA's runs in the order of the rows in the specification's limits, whatever the order of the benches in signoff/baltrin.toml, so wakeup, the longest, starts about 4 minutes into the spec check and runs into its last minute.
+The last CI run, on a fresh clone of commit 2d8a7bc with an empty HOME, took 25 min 12 s on a machine with 8 cores and nothing else running, 25 min 9 s of it in `make test`, and ended with exit 0. Its runs took 175 CPU minutes in all. Every bench was slower than in the CI run of commit e4da304 (16 min 41 s, 114 CPU minutes), the flow bench, which no analog change touches, by half (3.4 CPU minutes against 2.3), so the machine was slower in this run. The trim bench at tt alone took 23 s on the unit-cell bank and 28 s on the bank before it, each a `signoff sim` with nothing else running. signoff starts the whole LNA's runs in the order of the rows in the specification's limits, whatever the order of the benches in signoff/baltrin.toml, so wakeup, the longest, starts about 8 minutes into the spec check and runs into its last minute.
 
 CPU minutes of each bench per corner in that run, from its run folders (`python3 -m baltrin.bench_times`, which `.ci/run` calls at its end), with the 8 cores shared among every configuration's runs; a count in brackets is the runs of a mismatch row. The logic and flow benches run once, and are listed under tt:
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Total |
 |---|---|---|---|---|---|---|
-| wakeup | 7.6 | 7.4 | 7.7 | 7.3 | 7.4 | 37.4 |
-| function | 3.4 | 3.2 | 3.1 | 3.3 | 3.3 | 16.3 |
-| trim | 3.3 (11) | 0.3 | 3.4 (11) | 0.3 | 0.3 | 7.6 |
-| startup | 1.5 | 1.2 | 1.1 | 1.5 | 1.1 | 6.3 |
-| kick | 1.0 | 1.0 | 1.0 | 1.3 | 1.1 | 5.4 |
-| loop | 0.8 | 0.8 | 0.9 | 1.0 | 0.9 | 4.3 |
-| stability | 0.2 | 0.2 | 0.2 | 2.6 (11) | 0.3 | 3.6 |
-| model | 0.5 | 0.6 | 0.6 | 0.5 | 0.5 | 2.8 |
-| flow | 2.3 | | | | | 2.3 |
-| sparam | 0.3 | 0.3 | 0.3 | 0.3 | 0.2 | 1.5 |
-| noise | 0.3 | 0.3 | 0.3 | 0.2 | 0.2 | 1.3 |
-| iip3 | 1.0 | | | | | 1.0 |
-| power | 0.3 | | | | | 0.3 |
-| powerdown | | | | | 0.1 | 0.1 |
+| wakeup | 12.4 | 11.8 | 12.0 | 11.3 | 11.5 | 59.0 |
+| function | 4.7 | 4.7 | 4.6 | 4.7 | 4.5 | 23.2 |
+| trim | 5.2 (11) | 0.5 | 5.1 (11) | 0.5 | 0.5 | 11.8 |
+| startup | 1.6 | 1.6 | 1.5 | 1.9 | 1.7 | 8.3 |
+| kick | 1.5 | 1.7 | 1.6 | 1.6 | 1.7 | 8.0 |
+| loop | 1.4 | 1.3 | 1.2 | 1.2 | 1.2 | 6.3 |
+| model | 1.1 | 1.5 | 1.4 | 0.9 | 1.1 | 6.1 |
+| stability | 0.3 | 0.3 | 0.4 | 3.8 (11) | 0.4 | 5.2 |
+| flow | 3.4 | | | | | 3.4 |
+| sparam | 0.4 | 0.5 | 0.5 | 0.5 | 0.4 | 2.3 |
+| noise | 0.4 | 0.5 | 0.4 | 0.4 | 0.4 | 2.1 |
+| iip3 | 1.8 | | | | | 1.8 |
+| power | 0.5 | | | | | 0.5 |
+| powerdown | | | | | 0.2 | 0.2 |
 | logic | under 0.05 | | | | | under 0.05 |
-| model, fault coupling_capacitor_length | 0.6 | 0.8 | 0.5 | 0.4 | 0.4 | 2.8 |
-| sparam, fault notch_tail_clamp_enable | 0.3 | 0.3 | 0.3 | 0.2 | 0.2 | 1.2 |
+| model, fault coupling_capacitor_length | 0.9 | 1.1 | 1.0 | 0.8 | 0.8 | 4.5 |
+| sparam, fault notch_tail_clamp_enable | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 1.5 |
 | logic, fault search_clock_gate_enable | under 0.05 | | | | | under 0.05 |
-| wakeup, bias leaf | 3.1 | 3.5 | 3.3 | 2.9 | 3.4 | 16.3 |
-| trim, notch leaf | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 1.0 |
-| stability, buffer leaf | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 1.0 |
-| sparam, gain_stage leaf | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 1.0 |
-| sparam, input_stage leaf | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.8 |
+| wakeup, bias leaf | 4.9 | 5.2 | 5.1 | 4.8 | 4.7 | 24.7 |
+| trim, notch leaf | 0.2 | 0.4 | 0.2 | 0.3 | 0.3 | 1.4 |
+| bank, notch leaf | 0.3 | 0.2 | 0.3 | under 0.05 | under 0.05 | 0.9 |
+| stability, buffer leaf | 0.3 | 0.3 | 0.3 | 0.2 | 0.2 | 1.3 |
+| sparam, gain_stage leaf | 0.3 | 0.3 | 0.2 | 0.2 | 0.2 | 1.2 |
+| sparam, input_stage leaf | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 1.0 |
 
 The wakeup bench, two transients of 225 ns at 10 ps steps a corner, takes over a third of the CPU time. Its step is the largest at which the kick bench's known-answer trap still passes, and its window is 5 ns before the edge, the 200 ns that the wake-up row allows and 20 ns for the final gain.

@@ -42,12 +42,12 @@ The follower's and node B's RF currents return through the VDD pin, so with the 
 
 ## Trim procedure
 
-The notch lands anywhere from about 5.05 to 6.18 GHz depending on the code and the corner, and the trim brings it within half a code step of 5.5 GHz. Run it once after power-up, with the LNA enabled:
+The notch lands anywhere from about 5.12 to 5.97 GHz depending on the code and the corner, and the trim brings it within half a code step of 5.5 GHz. The bank is binary, so every code step lowers the notch by a similar amount, 65 to 98 MHz at the five corners, the larger steps at the lower codes (trim bench in the CI run of the Results). Run it once after power-up, with the LNA enabled:
 
 1. Apply a 5.5 GHz tone of -40 to -30 dBm at RFIN. At -30 dBm the pair still works in its linear range, and the output near the notch stays above -30 dBm, which a simple detector can read.
 2. Set code 0, wait at least 10 ns, and read the output level at 5.5 GHz. After a code step the bank's pull-ups (100 kohm in rhigh) recharge the released switch nodes, and the 5.5 GHz level settles within 0.1 dB in 4 ns at tt and at ss_cold (extracted leaves, `signoff sim` dwell, code 3 to 4, the step that releases two bits).
 3. Repeat for codes 1 to 7.
-4. Keep the code with the lowest level. Its nearer neighbour lies only 0.09 dB above it at ss_cold, 0.25 dB at ss_hot, 0.34 dB at tt, 0.68 dB at ff_hot and 1.70 dB at ff_cold, and 0.05 to 0.50 dB in the mismatch samples at tt and ss_hot (5.5 GHz levels of the trim bench's sweeps in the CI run of the Results). Where a detector cannot tell the two apart, either code leaves the 5.5 GHz level within its resolution of the lowest.
+4. Keep the code with the lowest level. Its nearer neighbour lies 0.74 dB above it at tt, 1.10 dB at ss_cold, 0.89 dB at ss_hot, 2.79 dB at ff_cold and 1.49 dB at ff_hot, and 0.62 to 1.03 dB in the mismatch samples at tt and ss_hot (5.5 GHz levels of the trim bench's sweeps in the CI run of the Results). Where a detector cannot tell the two apart, either code leaves the 5.5 GHz level within its resolution of the lowest.
 
 The trim benches keep code 4 at tt, code 2 at ss_cold and ss_hot, and code 6 at ff_cold and ff_hot, so codes 0 and 7 are left as margin. If the minimum falls on code 0 or code 7, the notch may lie more than half a step from 5.5 GHz and the rejection there can fall below the specified 20 dB. Keep that end code, because it is still the best the bank can do, and report the trim as at its limit so that the radio can treat the interference rejection as reduced. The notch moves by less than 10 MHz from -40 to 85 C at a given code (model, at the slow and fast corners), so one trim at power-up holds over temperature.
 
@@ -121,37 +121,42 @@ Behind the clock gate nothing switches while EN is low. The standby power is the
 
 ## Results
 
-All figures are from transistors with the five leaves extracted from their layouts (capacitance only), the coils lumped and the top-level wires estimated, unless the table says model. Each comes from one CI run of commit aac5e1d (`.ci/run`, `make test`), the model row from its model bench. The margin is the worst corner's distance from the limit. Mismatch rows give the worst of 10 fixed-seed samples at the corner that the row names.
+All figures are from transistors with the five leaves extracted from their layouts (capacitance only), the coils lumped and the top-level wires estimated, unless the table says model. Each comes from one CI run of commit 2d8a7bc (`.ci/run`, `make test`), the model row from its model bench. The margin is the worst corner's distance from the limit. Mismatch rows give the worst of 10 fixed-seed samples at the corner that the row names.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Margin |
 |---|---|---|---|---|---|---|---|
-| S21, lowest in band | at least 10 dB | 18.9 | 19.0 | 17.2 | 20.8 | 19.1 | 7.2 dB |
-| S11, highest in band | at most -7 dB | -11.8 | -11.7 | -12.5 | -11.4 | -12.3 | 4.4 dB |
-| Noise figure, highest in band | at most 5.5 dB | 4.67 | 3.58 | 5.06 | 3.92 | 5.36 | 0.14 dB |
-| Trim code kept | | 4 | 1 | 1 | 6 | 6 | |
-| Notch centre after trim | 5.3 to 5.7 GHz | 5.483 | 5.543 | 5.539 | 5.485 | 5.479 | 157 MHz |
-| Notch depth after trim | at least 20 dB | 23.7 | 23.5 | 23.2 | 26.5 | 24.1 | 3.2 dB |
-| Notch depth, notch leaf's configuration | at least 20 dB | 21.7 | 20.9 | 20.5 | 24.9 | 22.5 | 0.46 dB |
-| Signal-to-interferer improvement | at least 20 dB | 22.9 | 22.4 | 22.5 | 24.5 | 23.3 | 2.4 dB |
+| S21, lowest in band | at least 10 dB | 18.8 | 18.7 | 16.9 | 20.9 | 19.2 | 6.9 dB |
+| S11, highest in band | at most -7 dB | -11.8 | -11.7 | -12.5 | -11.5 | -12.3 | 4.5 dB |
+| Noise figure, highest in band | at most 5.5 dB | 4.70 | 3.72 | 5.22 | 3.85 | 5.28 | 0.22 dB |
+| Trim code kept | | 4 | 2 | 2 | 6 | 6 | |
+| Notch centre after trim | 5.3 to 5.7 GHz | 5.476 | 5.508 | 5.504 | 5.502 | 5.495 | 176 MHz |
+| Notch depth after trim | at least 20 dB | 23.5 | 23.5 | 23.1 | 26.5 | 24.1 | 3.1 dB |
+| Notch depth, notch leaf's configuration | at least 20 dB | 21.5 | 21.1 | 20.6 | 24.9 | 22.5 | 0.57 dB |
+| Bank weight error, notch leaf alone (own row) | at most 0.1 | 0.018 | 0.020 | 0.017 | 0.018 | 0.018 | 0.080 |
+| Notch step over the mean step, smallest (own row) | at least 0.5 | 0.835 | 0.810 | 0.814 | 0.855 | 0.847 | 0.310 |
+| Notch step over the mean step, largest (own row) | at most 1.5 | 1.174 | 1.185 | 1.191 | 1.164 | 1.186 | 0.309 |
+| Signal-to-interferer improvement | at least 20 dB | 22.7 | 22.6 | 22.5 | 24.4 | 23.4 | 2.5 dB |
 | Wake-up | at most 200 ns | 17 | 21 | 19 | 14 | 14 | 179 ns |
-| Largest gain change after wake-up | at most 0.3 dB | 0.07 | 0.26 | 0.23 | 0.14 | 0.23 | 0.04 dB |
-| Rollett K, lowest over codes | at least 1 | 5.16 | 5.73 | 6.47 | 3.53 | 4.72 | 2.53 |
-| Kick residual | at most -40 dB | -137.3 | -133.2 | -134.7 | -142.0 | -143.5 | 93 dB |
+| Largest gain change after wake-up | at most 0.3 dB | 0.07 | 0.26 | 0.23 | 0.14 | 0.22 | 0.04 dB |
+| Rollett K, lowest over codes | at least 1 | 5.17 | 5.73 | 6.48 | 3.55 | 4.75 | 2.55 |
+| Kick residual | at most -40 dB | -138.4 | -133.5 | -134.9 | -142.7 | -143.6 | 93 dB |
 | Start-up loop ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 0.10 |
-| Loop step ripple | at most -40 dB | -50.1 | -42.7 | -42.4 | -58.8 | -55.5 | 2.4 dB |
-| Model gain at 4 GHz against transistors (model) | at most 1 dB | 0.01 | 0.02 | 0.07 | 0.20 | 0.09 | 0.80 dB |
+| Loop step ripple | at most -40 dB | -50.1 | -42.7 | -42.4 | -58.7 | -55.4 | 2.4 dB |
+| Model gain at 4 GHz against transistors (model) | at most 1 dB | 0.00 | 0.05 | 0.09 | 0.19 | 0.09 | 0.81 dB |
 
 | Row | Limit | Figure | Margin |
 |---|---|---|---|
 | Active power, tt | at most 14 mW | 11.4 mW | 2.6 mW |
 | Power-down current, ff_hot, codes 0 and 7 | at most 5 uA | 0.94 uA | 4.1 uA |
-| Notch centre after trim, mismatch, tt | 5.3 to 5.7 GHz | 5.482 to 5.490 GHz | 182 MHz |
-| Notch depth after trim, mismatch, ss_hot | at least 20 dB | 22.6 dB | 2.6 dB |
-| Rollett K, mismatch, ff_cold | at least 1 | 2.04 | 1.04 |
+| Notch centre after trim, mismatch, tt | 5.3 to 5.7 GHz | 5.469 to 5.484 GHz | 169 MHz |
+| Notch depth after trim, mismatch, ss_hot | at least 20 dB | 22.8 dB | 2.8 dB |
+| Rollett K, mismatch, ff_cold | at least 1 | 1.45 | 0.45 |
 | IIP3 at 4 GHz, tt (stretch) | at least -12 dBm | -25.4 dBm | unmet by 13.4 dB |
-| Notch depth at every code (model, stretch) | at least 25 dB | 20.9 dB (ss_hot) | unmet by 4.1 dB |
+| Notch depth at every code (model, stretch) | at least 25 dB | 21.1 dB (ss_hot) | unmet by 3.9 dB |
 
-The noise figure peaks at 4.8 GHz at every corner, where the trap brings the pair's, the tail's and Lf's noise into node A (Noise budget). The notch leaf's own configuration judges the depth with the other leaves from their schematics; its margin at ss_hot is the smallest of any row, because the notch depth at the slow corners and the noise figure at ff_hot trade through the spread of the enhancement ratio k (Design failures, Notch leaf depth after the band retune).
+The noise figure peaks at 4.8 GHz at every corner, where the trap brings the pair's, the tail's and Lf's noise into node A (Noise budget). The notch leaf's own configuration judges the depth with the other leaves from their schematics. Its margin at ss_hot and the noise figure's at ff_hot are the smallest of the specification's rows, because the notch depth at the slow corners and the noise figure at ff_hot trade through the spread of the enhancement ratio k (Design failures, Notch leaf depth after the band retune).
+
+Rollett K over mismatch is lowest at 2.1 GHz, where S22 reaches 0.93 in two of the ten samples at ff_cold, which give 1.45 and 1.53. In each of them K is the same within 0.06 at every code, from every bank unit off to every unit on, so the low samples come from the output side and not from the trap. Without mismatch K at ff_cold is 3.55. The ten samples of the CI run before the unit-cell bank gave 2.04 at their lowest, and why its draws stayed higher was not traced.
 
 The two-tone compresses in the output follower, whose output intercept stays near +1.6 dBm, so the input intercept falls with the gain at 4 GHz. No top-level change traded gain for intercept without costing notch depth or the noise figure (Linearity).
 
@@ -163,11 +168,11 @@ The model (baltrin/model.py) gives S21, S11 and the noise figure against frequen
 
 | Corner | Model S21 at 4 GHz | Transistors | Kept code | Model noise figure, highest in band | Model k at the kept code | Model notch depth, lowest over codes |
 |---|---|---|---|---|---|---|
-| tt | 26.97 dB | 26.98 dB | 4 | 4.66 dB | 0.72 | 22.2 dB |
-| ss_cold | 28.30 dB | 28.28 dB | 1 | 3.62 dB | 0.60 | 21.4 dB |
-| ss_hot | 26.44 dB | 26.37 dB | 1 | 5.10 dB | 0.60 | 20.9 dB |
-| ff_cold | 27.02 dB | 27.22 dB | 6 | 3.88 dB | 0.84 | 24.0 dB |
-| ff_hot | 25.63 dB | 25.72 dB | 6 | 5.32 dB | 0.80 | 22.9 dB |
+| tt | 26.97 dB | 26.97 dB | 4 | 4.64 dB | 0.72 | 22.3 dB |
+| ss_cold | 28.27 dB | 28.23 dB | 2 | 3.72 dB | 0.61 | 21.6 dB |
+| ss_hot | 26.40 dB | 26.30 dB | 2 | 5.23 dB | 0.61 | 21.1 dB |
+| ff_cold | 27.04 dB | 27.23 dB | 6 | 3.77 dB | 0.84 | 23.8 dB |
+| ff_hot | 25.64 dB | 25.73 dB | 6 | 5.20 dB | 0.80 | 22.6 dB |
 
 These come from the model bench of the CI run of the Results, at each corner. You can run the model yourself on the parameter file that the bench leaves in its run folder: `python3 -m baltrin.model build/signoff/baltrin.sim.model/spec/model/tt/parameters.json`. `baltrin.model.at_temperature` blends the parameter sets of one process corner at its two temperatures.
 
@@ -181,11 +186,11 @@ These come from the model bench of the CI run of the Results, at each corner. Yo
 | Gain envelope after the enable edge, tt and ss_cold | doc/datasheet_wakeup.png |
 | Model against transistors, and notch centre over code and corner | doc/datasheet_model.png |
 
-`make datasheet` reruns the benches behind these curves at the five corners, writes a Touchstone file per corner (0.1 to 10 GHz) into build/touchstone/, and redraws the curves. It was rerun for the kept design on the tree of commit 7c4f724, and drew the same five pictures, byte for byte, as `python3 -m baltrin.plots` had drawn from the run folders of the CI run of 87cf1f3.
+`make datasheet` reruns the benches behind these curves at the five corners, writes a Touchstone file per corner (0.1 to 10 GHz) into build/touchstone/, and redraws the curves. The pictures were drawn by it on the tree of commit 2d8a7bc, outside CI.
 
 ## Crossings
 
-Each leaf's shortest bench was also run outside CI at six crossings of process, supply, temperature and passive corners, and with aluminium coils at ff_cold and ss_hot (Crossings, from `make crossings` on the tree of commit 7c4f724, every leaf extracted). Every figure met its limit. The shallowest notch was 21.67 dB at ss_hot with aluminium coils, and 22.14 dB at ss_hot with the resistors and capacitors at their fast corner, where S21 was also lowest at 16.16 dB. Wake-up took 15 to 19 ns at every crossing. With aluminium coils the coil loss at -40 C falls to about three quarters of its 27 C value, so k reached 0.94 at ff_cold at the trimmed code 6 (notch block bench), against the 1 at which the trap would oscillate. Rollett K there was still 3.11 and the kick residual -142.9 dB. The benches' tail ratios at the crossings are read against the design value of the locked corner with the same supply and temperature, so they span 0.73 to 1.44 and are not judged.
+Each leaf's shortest bench was also run outside CI at six crossings of process, supply, temperature and passive corners, and with aluminium coils at ff_cold and ss_hot (Crossings, from `make crossings` on the tree of commit 2d8a7bc, every leaf extracted). Every figure met its limit. The shallowest notch was 21.53 dB at ss_hot with aluminium coils, and 22.07 dB at ss_hot with the resistors and capacitors at their fast corner, where S21 was also lowest at 16.29 dB. The trim kept code 6 wherever the resistors and capacitors were at their fast corner and code 2 wherever they were at their slow corner, whatever the transistors, so codes 0 and 7 stayed free at every crossing. Wake-up took 15 to 19 ns at every crossing. With aluminium coils the coil loss at -40 C falls to about three quarters of its 27 C value, so k reached 0.94 at ff_cold at the trimmed code 6 (notch block bench), against the 1 at which the trap would oscillate. Rollett K there was still 3.12 and the kick residual -143.6 dB. The benches' tail ratios at the crossings are read against the design value of the locked corner with the same supply and temperature, so they span 0.73 to 1.44 and are not judged.
 
 ## Layout
 
