@@ -141,16 +141,15 @@ def main():
     print(f"trim: levels at 5.5 GHz {', '.join(f'{level:.4g}' for level in levels)}, keeps code {code}",
           file=sys.stderr)
 
-    # notch at the kept code
-    kept = sweeps[code]
-    centre, depth = measure.notch(kept.band_frequency, kept.band, kept.notch_frequency, kept.notch)
+    # notch at every code, and the one at the kept code
+    notches = [measure.notch(sweep.band_frequency, sweep.band, sweep.notch_frequency, sweep.notch) for sweep in sweeps]
+    centre, depth = notches[code]
     print(f"trim_code = {code}")
     print(f"notch_center_ghz = {centre / 1e9:.4f}")
     print(f"notch_depth_db = {depth:.3f}")
 
     # notch step between adjacent codes, over the mean step
-    centres = [measure.notch(sweep.band_frequency, sweep.band, sweep.notch_frequency, sweep.notch)[0]
-               for sweep in sweeps]
+    centres = [value for value, _ in notches]
     print(f"trim: notch centres {', '.join(f'{value / 1e9:.3f}' for value in centres)} GHz", file=sys.stderr)
     smallest, largest = measure.step_spread(centres)
     print(f"step_min = {smallest:.3f}")

@@ -1,7 +1,7 @@
 * Trim bank weights at node T, notch leaf as configured
 
-* Node A sits 80 mV under the supply in the LNA (M1's drain current across Ld1 and its feed), so the bench holds it
-* there and shorts it at RF. T is driven at the same level, as Lf would hold it, with 1 V of AC.
+* Node A sits about 80 mV under the supply in the LNA at tt (M1's drain current across Ld1 and its feed), so the
+* bench holds it there and shorts it at RF. T is driven at the same level, as Lf would hold it, with 1 V of AC.
 Vsupply vdd 0 {vdd}
 Va a 0 {vdd-0.08}
 Vt t 0 dc {vdd-0.08} ac 1
