@@ -182,6 +182,11 @@ The R and S findings came from reading the plan before any circuit existed, the 
      - costs CI time
      - Each long bench runs only the window that its row reads and saves only the nodes its figure reads, after each reset: kick at 10 ps steps (see R10) from a kick at 2 ns, loop at 50 ps to 200 ns after a step at 2 ns, wakeup to 20 ns past the longest wake-up that the row allows. The wakeup bench stays at 10 ps, since the solver's own steps moved the figure at ss_cold. The six configurations run side by side.
      - The whole CI run's time and each bench's time per corner in the README, CI. The trim bench sweeps each code once, and operating points start at gmin stepping (Design failures, CI over its time aim); the CI run of commit aac5e1d took 13 min 9 s on 8 cores.
+   * - D8
+     - The precharge release puts a short transient on RFOUT, so a tone under -40 dBm leaves the 1 dB band again.
+     - costs wake-up
+     - None; the datasheet states it and when IREF must be on.
+     - wakeup, at -40 dBm.
    * - T1
      - A -50 dBm wanted tone at 4 GHz reaches the output 2.0 to 4.6 dB above the notched interferer, so on a detector that sees the whole band a neighbour code 0.77 dB higher reads only 0.2 to 0.3 dB higher, and at a -40 dBm tone a square-law detector falls 3.7 times short of the step.
      - blocks the search rows

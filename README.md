@@ -1,6 +1,6 @@
 # Baltrin
 
-Baltrin is a 3.1 to 4.8 GHz low-noise amplifier for the receiver of a duty-cycled DS-UWB transceiver, in IHP SG13G2 with sg13_lv MOS, on 1.08 to 1.32 V from -40 to 85 C. A series Lf-Cf trap at the inter-stage node, Q-enhanced by a cross-coupled pair, puts 802.11a interference near 5.5 GHz below the band. A 3-bit cap_cmim bank trims the notch, and the pair's tail comes from a constant-gm loop referenced to the trap's loss, with a tail mirror that follows the trim code. The LNA powers down between bursts and wakes within tens of nanoseconds.
+Baltrin is a 3.1 to 4.8 GHz low-noise amplifier for the receiver of a duty-cycled DS-UWB transceiver, in IHP SG13G2 with sg13_lv MOS, on 1.08 to 1.32 V from -40 to 85 C. A series Lf-Cf trap at the inter-stage node, Q-enhanced by a cross-coupled pair, puts 802.11a interference near 5.5 GHz below the band. A 3-bit cap_cmim bank trims the notch. The pair's gm is set by a constant-gm loop from an on-chip resistor sized for Lf's loss at a Q of 10, with a tail mirror that follows the trim code, so the enhancement spreads with process and temperature, and a trap coil of higher Q raises it toward oscillation. The LNA powers down between bursts and wakes within tens of nanoseconds.
 
 ## Design
 
@@ -32,7 +32,7 @@ Every figure below comes from one CI run on a fresh clone of commit 2d8a7bc (`.c
 | Notch depth after trim | at least 20 dB | 23.1 dB | ss_hot | 3.1 dB | extracted |
 | Notch depth after trim, mismatch | at least 20 dB | 22.8 dB | ss_hot | 2.8 dB | extracted |
 | Signal-to-interferer improvement | at least 20 dB | 22.5 dB | ss_hot | 2.5 dB | extracted |
-| Wake-up | at most 200 ns | 21 ns | ss_cold | 179 ns | extracted |
+| Wake-up, -40 dBm tone, 1 ns windows | at most 200 ns | 21 ns | ss_cold | 179 ns | extracted |
 | Gain change after wake-up (own row) | at most 0.3 dB | 0.26 dB | ss_cold | 0.04 dB | extracted |
 | Active power | at most 14 mW | 11.4 mW | tt | 2.6 mW | extracted |
 | Power-down current, codes 0 and 7 | at most 5 uA | 0.94 uA | ff_hot | 4.1 uA | extracted |
@@ -47,6 +47,8 @@ Every figure below comes from one CI run on a fresh clone of commit 2d8a7bc (`.c
 | IIP3 at 4 GHz (stretch) | at least -12 dBm | -25.4 dBm | tt | unmet by 13.4 dB | extracted |
 | Notch depth at every code (stretch) | at least 25 dB | 21.1 dB | ss_hot | unmet by 3.9 dB | model |
 
+The wake-up rows switch IREF on at the EN edge. The precharge release puts a short transient on RFOUT at the end of its window, about 40 ns after the edge at the slow corners, so with a tone weaker than -40 dBm the output leaves the 1 dB band again there (datasheet, Results).
+
 Each leaf's own configuration judges one row on the whole LNA with that leaf extracted and the other leaves from their schematics. The notch's also judges its bank on the extracted leaf alone: the bank weight error is the worst departure of a bit's added capacitance at T from twice that of the bit below it, as a fraction of 2, with the pair on and off.
 
 | Leaf | Row | Limit | Worst figure | Where | Margin | Source |
@@ -55,7 +57,7 @@ Each leaf's own configuration judges one row on the whole LNA with that leaf ext
 | gain_stage | S21, lowest in band | at least 10 dB | 16.0 dB | ss_hot | 6.0 dB | leaf extracted, others schematic |
 | notch | notch depth after trim | at least 20 dB | 20.57 dB | ss_hot | 0.57 dB | leaf extracted, others schematic |
 | notch | bank weight error (own row) | at most 0.1 | 0.020 | ss_cold | 0.080 | leaf extracted, alone |
-| bias | wake-up | at most 200 ns | 21 ns | ss_cold | 179 ns | leaf extracted, others schematic |
+| bias | wake-up, -40 dBm tone, 1 ns windows | at most 200 ns | 21 ns | ss_cold | 179 ns | leaf extracted, others schematic |
 | buffer | Rollett K, lowest over codes | at least 1 | 4.69 | ff_cold | 3.69 | leaf extracted, others schematic |
 
 The notch-tracking search logic is built. Its rows come from the same run, whose logic bench read the model's levels stored from the present bank (`make model-parameters`):

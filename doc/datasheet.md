@@ -1,6 +1,6 @@
 # Baltrin datasheet
 
-Baltrin is a 3.1 to 4.8 GHz low-noise amplifier for the receiver of a duty-cycled DS-UWB transceiver, in IHP SG13G2 with sg13_lv MOS only. A common-gate input stage gives the 50 ohm match, an inductively loaded cascode stage gives most of the gain, and a source follower drives the mixer. A series trap from the inter-stage node A puts a notch on 802.11a interference near 5.5 GHz. Its capacitor is a 3-bit cap_cmim bank that you trim through three pins, and a cross-coupled pair cancels a fixed fraction k of the trap's loss. The pair's tail comes from a constant-gm loop referenced to a resistor scaled from the trap's loss, through a mirror that follows the trim code, so k rests on ratios and stays below 1 at every corner and code. The LNA powers down between bursts and wakes with its bypass nodes precharged.
+Baltrin is a 3.1 to 4.8 GHz low-noise amplifier for the receiver of a duty-cycled DS-UWB transceiver, in IHP SG13G2 with sg13_lv MOS only. A common-gate input stage gives the 50 ohm match, an inductively loaded cascode stage gives most of the gain, and a source follower drives the mixer. A series trap from the inter-stage node A puts a notch on 802.11a interference near 5.5 GHz. Its capacitor is a 3-bit cap_cmim bank that you trim through three pins, and a cross-coupled pair cancels part of the trap's loss, the enhancement ratio k. The pair's gm is set by a constant-gm loop from an on-chip rppd resistor sized for Lf's loss at a Q of 10, through a tail mirror that follows the trim code. The loop does not sense the coil's own loss, so k spreads with process and temperature, from 0.59 to 0.84 over the codes and corners (model bench in the CI run of the Results), and a trap coil of higher Q than 10 raises k toward oscillation. The LNA powers down between bursts and wakes with its bypass nodes precharged.
 
 ```
                  VDD            VDD                      VDD
@@ -20,7 +20,7 @@ Baltrin is a 3.1 to 4.8 GHz low-noise amplifier for the receiver of a duty-cycle
 |---|---|---|
 | RFIN | input | RF input from a 50 ohm source; DC to VSS through Ls |
 | RFOUT | output | RF output, AC-coupled on chip, drives the mixer input (2 kohm with 200 fF) |
-| IREF | input | 20 uA reference current sunk by the IP; switch it off in power-down |
+| IREF | input | 20 uA reference current sunk by the IP; switch it on no later than the EN edge, because the precharge window is timed from EN; switch it off in power-down |
 | EN | input | enable, active high, CMOS levels; low powers every branch down |
 | TRIM2, TRIM1, TRIM0 | input | notch code, binary, TRIM2 the most significant bit, static CMOS levels |
 | VDD, VSS | supply | 1.08 to 1.32 V, ground |
@@ -34,9 +34,9 @@ Baltrin is a 3.1 to 4.8 GHz low-noise amplifier for the receiver of a duty-cycle
 | Reference current | 20 uA |
 | Source and load | 50 ohm source; mixer input of 2 kohm with 200 fF in parallel with a 50 ohm port |
 | Supply feed assumed by every figure | 0.5 ohm and 0.5 nH from the rail to VDD |
-| Coils | lumped, Q of 10 at their design frequency (4 GHz for Ls, Ld1 and Ld2, 5.5 GHz for Lf) |
+| Coils | lumped, Q of 10 at their design frequency (4 GHz for Ls, Ld1 and Ld2, 5.5 GHz for Lf); the pair's gm is sized for Lf's loss at that Q, so a trap coil of higher Q raises k toward oscillation |
 
-Ls (8.5 nH), Ld1 (3.6 nH), Ld2 (7 nH) and Lf (17 nH) are not part of the drawn core. Each figure below assumes a coil with a series and a parallel loss, each giving a Q of 20 at the design frequency, so that the coil's Q is 10 there and lower on either side. Their loss does not move with temperature. With aluminium's temperature coefficient on the series loss, the loss-referenced bias still held every row that was run (Crossings).
+Ls (8.5 nH), Ld1 (3.6 nH), Ld2 (7 nH) and Lf (17 nH) are not part of the drawn core. Each figure below assumes a coil with a series and a parallel loss, each giving a Q of 20 at the design frequency, so that the coil's Q is 10 there and lower on either side. Their loss does not move with temperature. With aluminium's temperature coefficient on the series loss, Lf's Q rises at -40 C and k comes close to 1 at ff_cold, though every row that was run still held (Crossings).
 
 The follower's and node B's RF currents return through the VDD pin, so with the 0.5 nH feed VDD swings about 1.8 times the RF input voltage at 3.6 GHz (extracted leaves, AC run of the whole LNA at tt). Feed the IP from a rail with low inductance, and keep other sensitive blocks off that branch of the supply.
 
@@ -136,7 +136,7 @@ All figures are from transistors with the five leaves extracted from their layou
 | Notch step over the mean step, smallest (own row) | at least 0.5 | 0.835 | 0.810 | 0.814 | 0.855 | 0.847 | 0.310 |
 | Notch step over the mean step, largest (own row) | at most 1.5 | 1.174 | 1.185 | 1.191 | 1.164 | 1.186 | 0.309 |
 | Signal-to-interferer improvement | at least 20 dB | 22.7 | 22.6 | 22.5 | 24.4 | 23.4 | 2.5 dB |
-| Wake-up | at most 200 ns | 17 | 21 | 19 | 14 | 14 | 179 ns |
+| Wake-up, -40 dBm tone at 4 GHz, 1 ns windows | at most 200 ns | 17 | 21 | 19 | 14 | 14 | 179 ns |
 | Largest gain change after wake-up | at most 0.3 dB | 0.07 | 0.26 | 0.23 | 0.14 | 0.22 | 0.04 dB |
 | Rollett K, lowest over codes | at least 1 | 5.17 | 5.73 | 6.48 | 3.55 | 4.75 | 2.55 |
 | Kick residual | at most -40 dB | -138.4 | -133.5 | -134.9 | -142.7 | -143.6 | 93 dB |
@@ -160,7 +160,9 @@ Rollett K over mismatch is lowest at 2.1 GHz, where S22 reaches 0.93 in two of t
 
 The two-tone compresses in the output follower, whose output intercept stays near +1.6 dBm, so the input intercept falls with the gain at 4 GHz. No top-level change traded gain for intercept without costing notch depth or the noise figure (Linearity).
 
-The precharge window ends on the one-shot's timer, a balanced inverter that trips near half the supply at every corner, and by then each bypass node already sits at its final level: its clamp is a copy of its feed's replica diode at the same current density and drain voltage, switched at its gate rather than in its current path, so the release moves no node. The notch's enhancement loop starts within a few nanoseconds of the edge, and the largest later change of the 4 GHz gain is the row above.
+The precharge window ends on the one-shot's timer, a balanced inverter that trips near half the supply at every corner. Each bypass node's clamp is a copy of its feed's replica diode at the same current density and drain voltage, switched at its gate rather than in its current path, so the nodes sit near their final levels when the window ends. The release still puts a short transient on RFOUT, which marks the window's end in the wakeup bench's output: about 26 ns after the EN edge at ff_cold and ff_hot, 32 ns at tt and 40 ns at ss_cold and ss_hot (CI run of the Results, IREF switched on with EN). There it takes at most 0.51 dB off the envelope (ss_cold).
+
+The transient adds to the tone rather than changing the gain, so with a tone weaker than the wake-up row's the output leaves the 1 dB band again at the release. With no tone at ss_cold it is a pulse of 7 mV and about 0.5 ns, and with a -50 dBm tone the envelope dips 1.69 dB there and the wake-up reads 42 ns (ngspice outside CI on the CI run's wakeup deck at ss_cold, extracted, with the tone removed or lowered). If your receiver needs the gain within 1 dB on weaker signals, wait for the window's end. The notch's enhancement loop starts within a few nanoseconds of the edge, and the largest later change of the 4 GHz gain between 2 ns windows is the table's gain-change row.
 
 ## Model
 
