@@ -149,7 +149,7 @@ Each fault is a patch that signoff applies to a copy of the project; the check n
 
 CI runs `.ci/run`, which installs the Python packages and runs `make test`.
 
-The last CI run, on a fresh clone of commit 2d8a7bc with an empty HOME, took 25 min 12 s on a machine with 8 cores and nothing else running, 25 min 9 s of it in `make test`, and ended with exit 0. Its runs took 175 CPU minutes in all. Every bench was slower than in the CI run of commit e4da304 (16 min 41 s, 114 CPU minutes), the flow bench, which no analog change touches, by half (3.4 CPU minutes against 2.3), so the machine was slower in this run. The trim bench at tt alone took 23 s on the unit-cell bank and 28 s on the bank before it, each a `signoff sim` with nothing else running. signoff starts the whole LNA's runs in the order of the rows in the specification's limits, whatever the order of the benches in signoff/baltrin.toml, so wakeup, the longest, starts about 8 minutes into the spec check and runs into its last minute.
+The CI run of the Results, on a fresh clone of commit 2d8a7bc with an empty HOME, took 25 min 12 s on a machine with 8 cores and nothing else running, 25 min 9 s of it in `make test`, and ended with exit 0. Its runs took 175 CPU minutes in all. Every bench was slower than in the CI run of commit e4da304 (16 min 41 s, 114 CPU minutes), the flow bench, which no analog change touches, by half (3.4 CPU minutes against 2.3), so the machine was slower in this run. The trim bench at tt alone took 23 s on the unit-cell bank and 28 s on the bank before it, each a `signoff sim` with nothing else running. signoff starts the whole LNA's runs in the order of the rows in the specification's limits, whatever the order of the benches in signoff/baltrin.toml, so wakeup, the longest, starts about 8 minutes into the spec check and runs into its last minute.
 
 CPU minutes of each bench per corner in that run, from its run folders (`python3 -m baltrin.bench_times`, which `.ci/run` calls at its end), with the 8 cores shared among every configuration's runs; a count in brackets is the runs of a mismatch row. The logic and flow benches run once, and are listed under tt:
 
